@@ -1,0 +1,38 @@
+# pohquadtone
+PYTHON ?= python3
+CONFIG := signoff/pohquadtone.toml
+OSC_RUN := build/signoff/pohquadtone.sim.osc/spec/osc/tt/osc_main
+
+.PHONY: all tables sizing sim blocks test pytest signoff clean
+
+all: sim
+
+tables:
+	$(PYTHON) design/gmid_sweep.py
+
+sizing:
+	@for script in design/size_*.py; do echo "== $$script"; $(PYTHON) $$script || exit 1; done
+
+sim:
+	signoff sim $(CONFIG) osc --corner tt
+	$(PYTHON) benches/plot_iq.py $(OSC_RUN)/osc_main.txt build/plots/iq_tt.png
+
+blocks:
+	@for config in benches/blocks_*.toml; do \
+		for bench in $$(sed -n 's/^name = "\(.*\)"/\1/p' $$config); do \
+			echo "== $$config $$bench"; signoff sim $$config $$bench --corner tt || exit 1; \
+		done; \
+	done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+test: pytest signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

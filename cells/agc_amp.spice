@@ -1,0 +1,113 @@
+* AGC integrator
+
+* eight resistor units in series
+.subckt agc_r8 a b vss
+XR1 a n1 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR2 n1 n2 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR3 n2 n3 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR4 n3 n4 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR5 n4 n5 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR6 n5 n6 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR7 n6 n7 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR8 n7 b vss sky130_fd_pr__res_high_po W=1.41 L=22
+.ends agc_r8
+
+* bias diode
+.subckt agc_bias ib vdd vss
+XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+.ends agc_bias
+
+.subckt agc_opamp inp inm out nb vdd vss
+
+* input pair and mirror
+XM1 d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3 tail nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output stage
+XM6 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM7 out nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+
+* Miller compensation
+XRC1 o1 rc1 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XRC2 rc1 cc vss sky130_fd_pr__res_high_po W=1.41 L=22
+XCC out cc sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+.ends agc_opamp
+
+.subckt agc_error inp inn s m nb vdd vss
+
+* degenerated pair with split tails
+XME1 ea inp ta vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XME2 eb inn tb vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XME3 ta nb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XME4 tb nb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRD1 ta rd vss agc_r8
+XRD2 rd tb vss agc_r8
+
+* output mirrors
+XME5 ea ea vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XME6 eb eb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XME7 m ea vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XME8 nm eb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XME9 nm nm vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XME10 m nm vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XME11 s ea vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.45 L=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XME12 s nm sx vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XME13 sx nm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* fast path, an undegenerated pair whose share beyond 0.8 of its tail goes straight into s
+* It stays off within about 30 mV of balance, so the small-signal loop is unchanged, and it
+* slews vctl near 90 mV/us after a start-up overshoot, where the scaled path alone gives 5 mV/us.
+XMF1 fa inp ft vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF2 fb inn ft vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail, 2 uA
+XMF3 ft nb vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMF4 fa fa vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF5 fb fb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* amplitude high, rectified excess of the inp side sourced into s
+XMF6 fp fa vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* threshold, 1.6 uA
+XMF7 fp nb vss vss sky130_fd_pr__nfet_01v8 W=1.28 L=4 ad=0.371 as=0.371 pd=3.14 ps=3.14
+XMF8 fp fp vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF9 fq fp vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF10 fq fq vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF11 s fq vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF11B m fq vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* amplitude low, rectified excess of the inn side sunk from s
+XMF12 fn fb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* threshold, 1.6 uA
+XMF13 fn nb vss vss sky130_fd_pr__nfet_01v8 W=1.28 L=4 ad=0.371 as=0.371 pd=3.14 ps=3.14
+XMF14 fn fn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF15 s fn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF15B m fn vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+.ends agc_error
+
+.subckt agc_pi out s m vss
+
+* Rz, 16 units
+XRZ1 out rz vss agc_r8
+XRZ2 rz m vss agc_r8
+
+* Ci, 7 units
+XCI1 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XCI2 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XCI3 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XCI4 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XCI5 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XCI6 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XCI7 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+
+* ripple capacitor, 1 unit
+XCR1 out s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+.ends agc_pi
+
+.subckt agc_amp inp inn vctl ib vdd vss
+Xbias ib vdd vss agc_bias
+Xerror inp inn s m ib vdd vss agc_error
+Xopamp inn s vctl ib vdd vss agc_opamp
+Xpi vctl s m vss agc_pi
+.ends agc_amp

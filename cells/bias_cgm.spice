@@ -1,0 +1,43 @@
+* constant-gm bias
+.subckt bias_cgm ib_a ib_b ib_lo ib_det ib_amp bias_ok vdd vss
+
+* core diode, gm/ID 4.5 keeps the core in strong inversion for a current rising near 4000 ppm/K
+* L is 1.3 times the table value to make up for the body effect on M2
+XM1 ng ng vss vss sky130_fd_pr__nfet_01v8 W=1 L=5.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* eight diode fingers at twice the current
+XM2 pg ng nr vss sky130_fd_pr__nfet_01v8 W=8 L=5.2 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+
+* R_B, four shared units in series
+XR1 nr r1 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR2 r1 r2 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR3 r2 r3 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR4 r3 vss vss sky130_fd_pr__res_high_po W=1.41 L=22
+
+* pMOS mirror, one unit is four 4 um fingers at 5 uA
+XM3 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XM4 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* outputs, ib_a is a 1:1 copy of the reference branch
+XMA ib_a pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMB ib_b pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMLO ib_lo pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMDET ib_det pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMAMP ib_amp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* level sense, one unit against a weak sink
+XMS sense pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* the sink follows vdd and mobility roughly as the core does, so the trip point stays near half
+* two devices in series because the model bins stop at L = 20
+XMK sense vdd sink vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMK2 sink vdd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=10 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* start-up, on while sense is low
+XMST ng sense vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bias_ok buffer
+XMI1N okb sense vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI1P okb sense vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMI2N bias_ok okb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI2P bias_ok okb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+.ends

@@ -1,0 +1,107 @@
+* peak detector
+
+* eight resistor units in series
+.subckt peak_det_r8 a b vss
+XR1 a n1 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR2 n1 n2 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR3 n2 n3 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR4 n3 n4 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR5 n4 n5 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR6 n5 n6 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR7 n6 n7 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR8 n7 b vss sky130_fd_pr__res_high_po W=1.41 L=22
+.ends peak_det_r8
+
+.subckt peak_det in vref_amp vmid vdet vrep ib vdd vss
+
+* bias diode and unit sinks
+XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XMT1 tq1 ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT2 tq2 ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT3 tr1 ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT4 tr2 ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMB1 pb ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pre-gain, Q path
+XMQ1 dq1 in tq1 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMQ2 dq2 vmid tq2 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRQD tq1 tq2 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XRLQ11 vdd lq11 vss peak_det_r8
+XRLQ12 lq11 lq12 vss peak_det_r8
+XRLQ13 lq12 lq13 vss peak_det_r8
+XRLQ14 lq13 lq14 vss peak_det_r8
+XRLQ15 lq14 lq15 vss peak_det_r8
+XRLQ16 lq15 dq1 vss peak_det_r8
+XRLQ21 vdd lq21 vss peak_det_r8
+XRLQ22 lq21 lq22 vss peak_det_r8
+XRLQ23 lq22 lq23 vss peak_det_r8
+XRLQ24 lq23 lq24 vss peak_det_r8
+XRLQ25 lq24 lq25 vss peak_det_r8
+XRLQ26 lq25 dq2 vss peak_det_r8
+
+* pre-gain, reference path
+XMR1 dr1 vref_amp tr1 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR2 dr2 vmid tr2 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRRD tr1 tr2 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XRLR11 vdd lr11 vss peak_det_r8
+XRLR12 lr11 lr12 vss peak_det_r8
+XRLR13 lr12 lr13 vss peak_det_r8
+XRLR14 lr13 lr14 vss peak_det_r8
+XRLR15 lr14 lr15 vss peak_det_r8
+XRLR16 lr15 dr1 vss peak_det_r8
+XRLR21 vdd lr21 vss peak_det_r8
+XRLR22 lr21 lr22 vss peak_det_r8
+XRLR23 lr22 lr23 vss peak_det_r8
+XRLR24 lr23 lr24 vss peak_det_r8
+XRLR25 lr24 lr25 vss peak_det_r8
+XRLR26 lr25 dr2 vss peak_det_r8
+
+* hold followers and replica
+XMH1 vdd dq2 h1 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH2 vdd dq1 h2 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH3 vdd dr2 h3 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCH1 h1 vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XCH2 h1 vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XCH3 h2 vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XCH4 h2 vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+
+* droop and replica sinks
+XMB3 nd pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD0 nd nd vss vss sky130_fd_pr__nfet_01v8 W=20 L=8 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMD1 h1 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD2 h2 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD3 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD4 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD5 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD6 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD7 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD8 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* level-shift buffers and averaging
+XMS1 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2 s2 pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS3 vrep pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMU1 vss h1 s1 s1 sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU2 vss h2 s2 s2 sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU3 vss h3 vrep vrep sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRA1 s1 ma1 vss peak_det_r8
+XRA2 ma1 vdet vss peak_det_r8
+XRA3 s2 ma2 vss peak_det_r8
+XRA4 ma2 vdet vss peak_det_r8
+
+* fast release above threshold
+* The pair compares the holds with the replica hold ahead of the level shifters, because vdet and
+* vrep sit within 0.4 V of vdd and leave its drains below its sources after an overshoot.
+XMC1A pr h1 tc vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC1B pr h2 tc vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC2 vdd h3 tc vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC3 tc ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC4 pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC5 rel pr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC6 rel ib vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=4 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMC7 rel rel vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC8 h1 rel vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC9 h2 rel vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends peak_det

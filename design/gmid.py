@@ -1,0 +1,69 @@
+"""gm/ID table look-up"""
+
+import csv
+from functools import lru_cache
+from pathlib import Path
+
+TABLES = Path(__file__).resolve().parent / "tables"
+
+
+@lru_cache(maxsize=None)
+def load(device, corner):
+    path = TABLES / f"{device}_{corner}.csv"
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing; run `make tables` first")
+    with path.open() as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    if not rows:
+        raise ValueError(f"{path} holds no rows")
+    return [{key: float(value) for key, value in row.items()} for row in rows]
+
+
+def lengths(device, corner="tt"):
+    return sorted({row["l_um"] for row in load(device, corner)})
+
+
+def _interpolate(points, key, target, wanted):
+    # points sorted along VGS; gm/ID falls monotonically above weak inversion
+    for lower, upper in zip(points, points[1:]):
+        low, high = lower[key], upper[key]
+        if (low - target) * (high - target) <= 0 and low != high:
+            share = (target - low) / (high - low)
+            return {name: lower[name] + share * (upper[name] - lower[name]) for name in wanted}
+    raise ValueError(f"{key} = {target} lies outside the table")
+
+
+def at_gm_id(device, length, gm_id, corner="tt"):
+    """Operating point of a device at a given gm/ID and L: vgs, id_per_um, gm_gds, ft_hz, vdsat."""
+    points = [row for row in load(device, corner) if abs(row["l_um"] - length) < 1e-9]
+    if not points:
+        raise ValueError(f"L = {length} um is not swept for {device}; choose from {lengths(device, corner)}")
+    # keep the branch above the gm/ID peak, where the mapping is one to one
+    peak = max(range(len(points)), key=lambda index: points[index]["gm_id"])
+    branch = points[peak:]
+    point = _interpolate(branch, "gm_id", gm_id, ["vgs", "id_per_um", "gm_gds", "ft_hz", "vdsat"])
+    point["gm_id"] = gm_id
+    return point
+
+
+def at_vgs(device, length, vgs, corner="tt"):
+    """Operating point of a device at a given |VGS| and L."""
+    points = [row for row in load(device, corner) if abs(row["l_um"] - length) < 1e-9]
+    if not points:
+        raise ValueError(f"L = {length} um is not swept for {device}")
+    return _interpolate(points, "vgs", vgs, ["gm_id", "id_per_um", "gm_gds", "ft_hz", "vdsat"])
+
+
+def width_for(device, length, gm_id, drain_current, corner="tt"):
+    """Width in um that carries drain_current (A) at the given gm/ID."""
+    return drain_current / at_gm_id(device, length, gm_id, corner)["id_per_um"]
+
+
+def junctions(width, fingers=1, extension=0.29):
+    """AD, AS, PD and PS for a device of total width W in um split into fingers."""
+    finger = width / fingers
+    drains = (fingers + 1) // 2 if fingers > 1 else 1
+    sources = fingers // 2 + 1 if fingers > 1 else 1
+    area = lambda count: count * finger * extension
+    perimeter = lambda count: count * 2 * (finger + extension)
+    return {"ad": area(drains), "as": area(sources), "pd": perimeter(drains), "ps": perimeter(sources)}

@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""Constant-gm bias sizing"""
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gmid import at_gm_id, at_vgs  # noqa: E402
+
+# resistor unit and its temperature coefficient
+R_UNIT = 5345.0
+R_TC1 = 514e-6
+R_UNITS = 4
+
+# branch currents: the resistor branch is the reference, copied 1:1 to ib_a
+I_REF = 10e-6
+I_DIODE = 5e-6
+WIDTH_RATIO = 8
+L_CORE = 4.0
+BODY_STRETCH = 1.3
+
+# pMOS mirror unit: one 5 uA unit of four 4 um fingers
+P_DEVICE = "pfet_01v8_lvt"
+L_MIRROR = 4.0
+P_GM_ID = 8.0
+P_FINGER = 4.0
+
+OUTPUTS = {"ib_a": 2, "ib_b": 2, "ib_lo": 1, "ib_det": 1, "ib_amp": 1}
+PIN_HIGH = 1.0
+VDD_SLOW = 1.62
+
+
+def solve_core(corner):
+    """VGS of the diode device where the wide device, with I_REF*R_B lower VGS, holds the width ratio."""
+    drop = I_REF * R_UNIT * R_UNITS
+    target = WIDTH_RATIO * I_DIODE / I_REF
+    low, high = drop + 0.3, 1.6
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        ratio = at_vgs("nfet_01v8", L_CORE, middle, corner)["id_per_um"] / at_vgs("nfet_01v8", L_CORE, middle - drop, corner)["id_per_um"]
+        # the ratio falls as the pair leaves weak inversion
+        if ratio > target:
+            low = middle
+        else:
+            high = middle
+    vgs = 0.5 * (low + high)
+    diode = at_vgs("nfet_01v8", L_CORE, vgs, corner)
+    wide = at_vgs("nfet_01v8", L_CORE, vgs - drop, corner)
+    return vgs, drop, diode, wide
+
+
+def device_line(name, device, width, length, fingers, point):
+    print(f"  {name:<8} {device:<14} W={width:6.2f} L={length:4.1f} nf={fingers:<2d} "
+          f"gm/ID={point['gm_id']:5.1f} VGS={point['vgs']:.3f} VDSAT={point['vdsat']:.3f}")
+
+
+def main():
+    print("solving the core at tt from the tables")
+    vgs, drop, diode, wide = solve_core("tt")
+    width_diode = I_DIODE / diode["id_per_um"]
+    print(f"  R_B = {R_UNITS} units = {R_UNITS * R_UNIT / 1e3:.2f} kohm, I_REF*R_B = {drop * 1e3:.0f} mV")
+    print(f"  diode VGS = {vgs:.3f} V, width for {I_DIODE * 1e6:.0f} uA = {width_diode:.2f} um")
+
+    # round to a 1 um finger and stretch L, because M2's body effect, absent from the tables,
+    # costs about 14% of the current in simulation
+    width_diode = max(1.0, round(width_diode))
+    length_core = round(L_CORE * BODY_STRETCH, 1)
+    print(f"  drawn: W = {width_diode:.2f} um, L = {length_core} um")
+    print("\nsizes")
+    device_line("M1", "nfet_01v8", width_diode, length_core, 1, {**diode, "vgs": vgs})
+    device_line("M2", "nfet_01v8", width_diode * WIDTH_RATIO, length_core, WIDTH_RATIO, {**wide, "vgs": vgs - drop})
+    unit = at_gm_id(P_DEVICE, L_MIRROR, P_GM_ID, "tt")
+    unit_width = I_DIODE / unit["id_per_um"]
+    fingers = max(1, round(unit_width / P_FINGER))
+    unit_width = fingers * P_FINGER
+    device_line("unit", P_DEVICE, unit_width, L_MIRROR, fingers, unit)
+    for name, count in [("M3", 2), ("M4", 1)] + list(OUTPUTS.items()):
+        device_line(name, P_DEVICE, unit_width * count, L_MIRROR, fingers * count, unit)
+
+    print("  sense, sink, start-up and buffer are set by simulation, not by the tables:")
+    print("  XMS unit copy; XMK + XMK2 nfet_01v8 W=0.5 L=20 and L=10 in series, gate at vdd (about 2.3 uA)")
+    print("  XMST pfet_01v8 W=0.42 L=1; inverters nfet W=0.42 and pfet W=0.84 at L=0.5 then L=0.15")
+
+    # square-law estimate: I ~ 1/(mu*R^2), mu ~ T^-1.5
+    gm_diode = diode["gm_id"] * I_DIODE
+    coefficient = 1.5 / 300.15 - 2 * R_TC1
+    print("\nexpected at tt")
+    print(f"  reference current = {I_REF * 1e6:.1f} uA, diode gm = {gm_diode * 1e6:.1f} uS, gm*R_B = {gm_diode * R_UNITS * R_UNIT:.2f}")
+    print(f"  temperature coefficient (square law) = {coefficient * 1e6:.0f} ppm/K")
+
+    print("\nheadroom at slow_cold, vdd = 1.62 V, pins at 1.0 V")
+    # reference current at slow_cold scaled by R high and the square-law drift
+    scale = 1 / 1.138 ** 2 * (1 + coefficient * (-47))
+    drop_slow = I_REF * scale * R_UNIT * R_UNITS * 1.138 * (1 - R_TC1 * 50)
+    p_slow = at_gm_id(P_DEVICE, L_MIRROR, P_GM_ID, "slow_cold")
+    vsg = p_slow["vgs"]
+    vgs_diode = at_gm_id("nfet_01v8", L_CORE, diode["gm_id"], "slow_cold")
+    vdsat_wide = at_gm_id("nfet_01v8", L_CORE, wide["gm_id"], "slow_cold")["vdsat"]
+    rows = [
+        ("M4", VDD_SLOW - vgs_diode["vgs"], p_slow["vdsat"]),
+        ("M2", VDD_SLOW - vsg - drop_slow, vdsat_wide),
+        ("outputs", VDD_SLOW - PIN_HIGH, p_slow["vdsat"]),
+    ]
+    print(f"  {'device':<8} {'VDS':>6} {'VDSAT':>6} {'margin':>7}")
+    for name, vds, vdsat in rows:
+        flag = "ok" if vds >= vdsat + 0.05 else "SHORT"
+        print(f"  {name:<8} {vds:6.3f} {vdsat:6.3f} {vds - vdsat:7.3f}  {flag}")
+    print(f"  (reference current about {I_REF * scale * 1e6:.1f} uA there)")
+
+
+if __name__ == "__main__":
+    main()

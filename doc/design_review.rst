@@ -1,0 +1,71 @@
+Design review
+=============
+
+The plan was reviewed twice before any circuit existed, by reading and hand calculation. The first review
+gave findings R1 to R10, which were folded into the plan before the first cut. The second gave cases C1
+and C2. Each finding below names its failing case, its severity, the fix that was taken and the test or
+run that covers it. A run marked "corners" needs the slow_cold and fast_hot corners of the sign-off
+configuration as well as tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A source follower with a small hold current reads a 50 mV peak about 16 mV low, so the loop would
+       settle near 190 mVpp.
+     - serious
+     - Matched pre-gain on the Q path and the reference path ahead of the followers, with the replica at the
+       detector's charging current.
+     - peak_det_sine block bench (vdet - vrep for 40, 50 and 60 mV peak) and osc.amp_q_mvpp (corners).
+   * - R2
+     - Q's DC offset (3 sigma 13 to 16 mV) passes one for one through a single-ended detector.
+     - serious
+     - Positive and negative peaks of the two anti-phase pre-gain outputs are held apart and averaged.
+     - osc.q_offset_mv beside osc.amp_q_mvpp over the eight mismatch samples.
+   * - R3
+     - From a low gmC floor the amplitude clips, the integrator winds up and the oscillation squegs.
+     - serious
+     - vtoi clamps gmC to a window, the error into agc_amp is limited by its tail and peak_det releases fast
+       above vrep.
+     - osc.t_start_us, osc.q_peak_max_mv and osc.vctl_max_v (corners); agc_amp_step block bench.
+   * - R4
+     - The uncharged integrator can start gmC above lock, giving 120 to 135 us of start-up.
+     - serious
+     - vtoi holds the low end of its window until bias_ok.
+     - osc.vctl_at_bias_ok_v and osc.t_start_us at fast_hot; vtoi_dc block bench with bias_ok low.
+   * - R5
+     - gmA's gm expansion at gm/ID 15 to 18 puts a right-half-plane envelope pole near the crossover.
+     - serious
+     - gmA runs at gm/ID 12 or below with res_high_po degeneration between split tails.
+     - ag_gm_dc block bench (gm against differential input) and osc.t_start_us at slow_cold.
+   * - R6
+     - gmA's third harmonic at 71 mV peak was left out of the THD budget.
+     - serious
+     - Degenerated gmA with its HD3 held under 0.15 percent.
+     - ag_gm_dc block bench (hd3_pct) and osc.thd_i_pct (corners).
+   * - R7
+     - A PTAT share cannot cancel the res_high_po drift of the frequency.
+     - serious
+     - Bias core in strong inversion, transconductor devices in moderate inversion.
+     - trim.freq_mhz at -20 and 85 C (corners).
+   * - R8
+     - Phase judged at the typical code understates the pole terms at slow_cold.
+     - serious
+     - osc searches and runs each corner's own code.
+     - osc.phase_deg beside osc.code at slow_cold.
+   * - R9
+     - The phase figure's sign was undefined.
+     - minor
+     - osc.phase_deg is the lag of Q behind I, +90 when healthy.
+     - tests/test_measure.py (quadrature, swapped pair and 88 degree cases).
+   * - R10
+     - Reconnecting a floating unit's bottom plate kicks Q by up to 240 mV.
+     - minor
+     - Changeover switches tie an off unit's bottom plate to its top plate.
+     - cap_array_c block bench; the running code-step case is not built yet and is listed as pending.

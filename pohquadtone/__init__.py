@@ -1,0 +1,1 @@
+"""pohquadtone measurement and bench support"""

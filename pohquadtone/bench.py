@@ -1,0 +1,168 @@
+"""Whole-circuit runs for the command benches"""
+
+import os
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "pohquadtone.spice"
+WIRE_LOADS = ROOT / "cells" / "pohquadtone_wl.spice"
+TYPICAL_CODE = 3
+TARGET_MHZ = 1.0
+SEARCH_TEMP = 27.0
+SEARCH_VDD = 1.8
+SEARCH_STOP_US = 30.0
+SEARCH_CYCLES = 8
+RAMP_US = 1.0
+MAX_STEP_NS = 5.0
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or gave no usable record."""
+
+
+@dataclass
+class Environment:
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    temp: float
+    wire_loads: bool = True
+
+    @classmethod
+    def from_signoff(cls):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"not started by signoff: {', '.join(missing)} unset")
+        return cls(header=Path(os.environ["SIGNOFF_HEADER"]), netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                   folder=Path(os.environ["SIGNOFF_DIR"]), vdd=float(os.environ["SIGNOFF_VDD"]),
+                   temp=float(os.environ["SIGNOFF_TEMP"]))
+
+
+@dataclass
+class Run:
+    name: str
+    code: int
+    vdd: float
+    temp: float
+    stop_us: float
+    saves: list = field(default_factory=lambda: ["out_i", "out_q"])
+
+
+def code_bits(code):
+    if not 0 <= code <= 7:
+        raise BenchError(f"code {code} is outside 0..7")
+    return [(code >> bit) & 1 for bit in (2, 1, 0)]
+
+
+def deck(environment, run):
+    """One whole-circuit deck: vdd ramp, bench sources with their impedances, 0.1 pF loads."""
+    ramp = RAMP_US * 1e-6
+    vdd = run.vdd
+    fsel = "\n".join(
+        f"Vfsel{bit} fsel{bit}_drive 0 PWL(0 0 {ramp} {vdd * level} )\nRfsel{bit} fsel{bit}_drive fsel{bit} 1k"
+        for bit, level in zip((2, 1, 0), code_bits(run.code)))
+    wire_loads = f".include {WIRE_LOADS}\nXwl xdut.ib_a xdut.ib_b xdut.ib_c xdut.xcore.z xdut.vctl xdut.vdet xdut.vrep out_i out_q 0 pohquadtone_wl" \
+        if environment.wire_loads and WIRE_LOADS.exists() else ""
+    names = " ".join(f"v({node})" for node in run.saves)
+    return f"""* {run.name}
+.include {environment.header}
+.temp {run.temp}
+.param vdd={vdd}
+.include {environment.netlist}
+.include {TOP}
+{wire_loads}
+
+* supply ramp through the package resistance
+Vsupply supply 0 PWL(0 0 {ramp} {vdd})
+Rsupply supply vdd 1
+Vmeter vdd vdd_top 0
+Vmid_drive mid_drive 0 PWL(0 0 {ramp} {vdd / 2})
+Rmid mid_drive vmid 100
+Vref_drive ref_drive 0 PWL(0 0 {ramp} {vdd / 2 + 0.05})
+Rref ref_drive vref_amp 1k
+{fsel}
+
+Xdut vdd_top 0 vmid vref_amp fsel2 fsel1 fsel0 out_i out_q pohquadtone
+Cload_i out_i 0 0.1p
+Cload_q out_q 0 0.1p
+
+.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7
+.control
+set num_threads=1
+save {names} i(Vmeter)
+tran 2n {run.stop_us}u 0 {MAX_STEP_NS}n uic
+wrdata {run.name}.txt {names} i(Vmeter)
+.endc
+.end
+"""
+
+
+def simulate(environment, run):
+    """Run one deck in its own folder and return its waveforms by node name."""
+    folder = environment.folder / run.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{run.name}.sp").write_text(deck(environment, run))
+    log = folder / f"{run.name}.log"
+    with log.open("w") as handle:
+        result = subprocess.run(["ngspice", "-b", f"{run.name}.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "rror" in text and "simulation(s) aborted" in text:
+        raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}); see {log}")
+    names = run.saves + ["idd"]
+    try:
+        waves = measure.read_wrdata(folder / f"{run.name}.txt", names)
+    except measure.MeasurementError as error:
+        raise BenchError(f"{run.name}: {error}") from error
+    return waves
+
+
+def short_frequency(environment, code, vdd, temp, name):
+    run = Run(name=name, code=code, vdd=vdd, temp=temp, stop_us=SEARCH_STOP_US)
+    waves = simulate(environment, run)
+    try:
+        return measure.frequency(waves["out_q"], SEARCH_CYCLES, start=SEARCH_STOP_US * 0.4e-6)
+    except measure.MeasurementError as error:
+        raise BenchError(f"{name}: no oscillation to measure ({error})") from error
+
+
+def search_code(environment, report=print):
+    """Choose the code nearest 1.00 MHz at 27 C and 1.8 V; returns (code, frequencies by code)."""
+    measured = {}
+
+    def measure_code(code):
+        if code not in measured:
+            measured[code] = short_frequency(environment, code, SEARCH_VDD, SEARCH_TEMP, f"search_code{code}")
+            report(f"search: code {code} runs at {measured[code] / 1e6:.4f} MHz")
+        return measured[code]
+
+    # predict from the typical code, since f follows 1/C and C = (8 + code) units
+    typical = measure_code(TYPICAL_CODE) / 1e6
+    guess = min(7, max(0, round((8 + TYPICAL_CODE) * typical / TARGET_MHZ - 8)))
+    measure_code(guess)
+
+    # step towards the target until the error changes sign or the code runs out
+    while True:
+        best = min(measured, key=lambda code: abs(measured[code] / 1e6 - TARGET_MHZ))
+        step = 1 if measured[best] / 1e6 > TARGET_MHZ else -1
+        neighbour = best + step
+        if not 0 <= neighbour <= 7 or neighbour in measured or len(measured) >= 4:
+            break
+        measure_code(neighbour)
+        if abs(measured[neighbour] / 1e6 - TARGET_MHZ) >= abs(measured[best] / 1e6 - TARGET_MHZ):
+            break
+    best = min(measured, key=lambda code: abs(measured[code] / 1e6 - TARGET_MHZ))
+    return best, {code: value / 1e6 for code, value in measured.items()}
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    sys.stdout.flush()
