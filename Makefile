@@ -19,7 +19,7 @@ sim:
 
 blocks:
 	@for config in benches/blocks_*.toml; do \
-		for bench in $$(sed -n 's/^name = "\(.*\)"/\1/p' $$config); do \
+		for bench in $$($(PYTHON) -c "import sys, tomllib; print(' '.join(b['name'] for b in tomllib.load(open(sys.argv[1], 'rb')).get('bench', [])))" $$config); do \
 			echo "== $$config $$bench"; signoff sim $$config $$bench --corner tt || exit 1; \
 		done; \
 	done

@@ -53,13 +53,30 @@ XME7 m ea vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps
 XME8 nm eb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XME9 nm nm vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XME10 m nm vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XME11 s ea vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.45 L=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-XME12 s nm sx vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XME13 sx nm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* integral pair, its own mirror into s
+* The pair runs in weak inversion, so its offset at vdet stays near one VT mismatch and Ki
+* (about 0.24 uS) comes from the tail current alone.
+XMI1 ia inp ti vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMI2 s inn ti vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMI3 ia ia vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI4 s ia vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* integral tail, 16 nA from ten long devices in series
+XMI5 ti nb t1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI6 t1 nb t2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI7 t2 nb t3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI8 t3 nb t4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI9 t4 nb t5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI10 t5 nb t6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI11 t6 nb t7 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI12 t7 nb t8 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI13 t8 nb t9 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI14 t9 nb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * fast path, an undegenerated pair whose share beyond 0.8 of its tail goes straight into s
 * It stays off within about 30 mV of balance, so the small-signal loop is unchanged, and it
-* slews vctl near 90 mV/us after a start-up overshoot, where the scaled path alone gives 5 mV/us.
+* slews vctl near 90 mV/us after a start-up overshoot, where the integral pair alone gives 2.5 mV/us.
 XMF1 fa inp ft vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMF2 fb inn ft vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * tail, 2 uA
@@ -73,9 +90,14 @@ XMF6 fp fa vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 p
 XMF7 fp nb vss vss sky130_fd_pr__nfet_01v8 W=1.28 L=4 ad=0.371 as=0.371 pd=3.14 ps=3.14
 XMF8 fp fp vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF9 fq fp vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF10 fq fq vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMF11 s fq vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF11B m fq vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* fq reset
+* A small pull-up turns the idle mirror off within microseconds after an overshoot, because the
+* diode alone decays for tens of microseconds. XMF10 to XMF11B are regular-Vt devices, because
+* the low-Vt ones leak 4 nA into s at fast_hot.
+XMF16 fq ea vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.45 L=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XMF10 fq fq vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF11 s fq vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF11B m fq vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * amplitude low, rectified excess of the inn side sunk from s
 XMF12 fn fb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

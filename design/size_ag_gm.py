@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gmid import at_gm_id, width_for  # noqa: E402
+from gmid import at_gm_id, lengths, width_for  # noqa: E402
 
 IB = 10e-6
 TAIL = IB / 2
@@ -13,26 +13,54 @@ GAIN = 2
 BIAS_BRANCH = IB / 8
 R_UNIT = 5345.0
 UNITS_DEG = 6
+GM_CELL = 63e-6
+
+# Pelgrom VT coefficients of the kit's mismatch models, V*um
+A_VT = {"nfet_01v8": 3.5e-3, "nfet_01v8_lvt": 5.46e-3, "pfet_01v8_lvt": 10.9e-3}
 
 # device, role, L, gm/ID at tt, current
 DEVICES = [
     ("M1/M2", "nfet_01v8_lvt", 2.0, 16, TAIL),
-    ("M3/M4", "nfet_01v8", 1.0, 20, TAIL),
-    ("M5", "nfet_01v8", 1.0, 20, IB),
-    ("M6/M7", "pfet_01v8_lvt", 1.0, 8, TAIL),
+    ("M3/M4", "nfet_01v8", 2.0, 20, TAIL),
+    ("M5", "nfet_01v8", 2.0, 20, IB),
+    ("MB1", "nfet_01v8", 2.0, 20, BIAS_BRANCH),
+    ("M6/M7", "pfet_01v8_lvt", 1.2, 6.5, TAIL),
     ("M6C/M7C", "pfet_01v8_lvt", 0.5, 10, TAIL),
-    ("M8/M9", "pfet_01v8_lvt", 1.0, 8, GAIN * TAIL),
-    ("M10/M11", "nfet_01v8_lvt", 1.0, 10, GAIN * TAIL),
+    ("M8/M9", "pfet_01v8_lvt", 1.2, 6.5, GAIN * TAIL),
+    ("M10/M11", "nfet_01v8", 1.0, 10, GAIN * TAIL),
     ("M10C/M11C", "nfet_01v8_lvt", 0.5, 14, GAIN * TAIL),
 ]
+
+# matched groups as drawn: name, device, W and L of one unit, units per side, gm/ID, branch current
+MATCHED = [
+    ("M1/M2 input", "nfet_01v8_lvt", 8, 2, 1, 16, TAIL),
+    ("M3/M4 tails", "nfet_01v8", 20, 2, 1, 20, TAIL),
+    ("M6/M8 p mirror", "pfet_01v8_lvt", 2, 1.2, 2, 6.5, GAIN * TAIL),
+    ("M7/M9 p mirror", "pfet_01v8_lvt", 2, 1.2, 2, 6.5, GAIN * TAIL),
+    ("M10/M11 n mirror", "nfet_01v8", 2.1, 1, 1, 10, GAIN * TAIL),
+]
+
+
+def width_at(device, length, gm_id, current, corner):
+    """Operating point and W at any L, with W/L interpolated linearly between the swept lengths."""
+    swept = lengths(device, corner)
+    if length in swept:
+        return at_gm_id(device, length, gm_id, corner), width_for(device, length, gm_id, current, corner)
+    short = max(value for value in swept if value < length)
+    long = min(value for value in swept if value > length)
+    share = (length - short) / (long - short)
+    low, high = at_gm_id(device, short, gm_id, corner), at_gm_id(device, long, gm_id, corner)
+    point = {key: low[key] + share * (high[key] - low[key]) for key in low}
+    aspect = ((1 - share) * width_for(device, short, gm_id, current, corner) / short
+              + share * width_for(device, long, gm_id, current, corner) / long)
+    return point, aspect * length
 
 
 def size():
     print("sizing ag_gm at tt from the tables")
     print(f"{'device':10} {'type':14} {'L':>4} {'gm/ID':>6} {'I uA':>6} {'W um':>7} {'VGS':>6} {'VDSAT':>6}")
     for name, device, length, gm_id, current in DEVICES:
-        point = at_gm_id(device, length, gm_id, "tt")
-        width = width_for(device, length, gm_id, current, "tt")
+        point, width = width_at(device, length, gm_id, current, "tt")
         print(f"{name:10} {device:14} {length:4.1f} {gm_id:6.1f} {current * 1e6:6.2f} "
               f"{width:7.2f} {point['vgs']:6.3f} {point['vdsat']:6.3f}")
 
@@ -50,6 +78,28 @@ def transconductance():
     print(f"  current from vdd excluding ib: {current * 1e6:.1f} uA")
 
 
+def offset():
+    """Input-referred offset from VT mismatch, mirror errors taken through I/gm of the cell."""
+    print("offset from VT mismatch at tt, one sigma")
+    total = 0.0
+    for name, device, width, length, units, gm_id, current in MATCHED:
+        unit = A_VT[device] / (width * length) ** 0.5
+        if units == 1:
+            pair = unit * 2 ** 0.5
+        else:
+            # the diode is one unit and the output is `units` of them
+            pair = unit * (1 + 1 / units) ** 0.5
+        if name.startswith("M1/"):
+            referred = pair
+        elif name.startswith("M3/"):
+            referred = gm_id * pair * current * UNITS_DEG * R_UNIT / 2
+        else:
+            referred = gm_id * pair * current / GM_CELL
+        total += referred ** 2
+        print(f"  {name:18} unit {width}/{length}  sigma VT {pair * 1e3:5.2f} mV  at input {referred * 1e3:5.2f} mV")
+    print(f"  total {total ** 0.5 * 1e3:.1f} mV (the p mirrors set the floor, and larger units slow d1 and d2)")
+
+
 def headroom():
     """Headroom at slow_cold (vdd 1.62 V) with 50 mV peak on every input and 100 mV on out."""
     print("headroom at slow_cold, signal at its peak")
@@ -58,18 +108,18 @@ def headroom():
     swing_in = 0.05
     swing_out = 0.1
     corner = "slow_cold"
-    p_load = at_gm_id("pfet_01v8_lvt", 1.0, 8, corner)
+    p_load = at_gm_id("pfet_01v8_lvt", 1.0, 6.5, corner)
     p_casc = at_gm_id("pfet_01v8_lvt", 0.5, 10, corner)
     n_in = at_gm_id("nfet_01v8_lvt", 2.0, 17, corner)
     n_tail = at_gm_id("nfet_01v8", 1.0, 22, corner)
-    n_mirror = at_gm_id("nfet_01v8_lvt", 1.0, 10, corner)
+    n_mirror = at_gm_id("nfet_01v8", 1.0, 10, corner)
     n_casc = at_gm_id("nfet_01v8_lvt", 0.5, 14, corner)
     body_shift = 0.04
     # the source follows about half of the input swing through the degeneration
     source = vmid - swing_in / 2 - n_in["vgs"] - body_shift
     drain_in = vdd - p_load["vgs"]
-    p_mirror_vds = 0.30
-    n_mirror_vds = 0.25
+    p_mirror_vds = 0.43
+    n_mirror_vds = 0.22
     rows = [
         ("M3/M4 tail", source, n_tail["vdsat"]),
         ("M1/M2 input", drain_in - (source + swing_in), n_in["vdsat"]),
@@ -91,4 +141,5 @@ def headroom():
 if __name__ == "__main__":
     size()
     transconductance()
+    offset()
     headroom()

@@ -18,7 +18,10 @@ CROSSOVER_HZ = 25e3
 
 # error stage, measured on its own
 ERROR_GM = 3.8e-6
-SUMMING_RATIO = 1 / 35.6
+
+# integral pair in weak inversion, Ki = (I_tail/2)*gm/ID
+INTEGRAL_TAIL = 16e-9
+INTEGRAL_GM_ID = 30
 
 ROLES = [
     ("op-amp pair", "nfet_01v8_lvt", 2.0, 18, 0.625e-6),
@@ -26,6 +29,8 @@ ROLES = [
     ("output device", "pfet_01v8_lvt", 1.0, 12, 5e-6),
     ("output sink", "nfet_01v8", 4.0, 9, 5e-6),
     ("error pair", "nfet_01v8_lvt", 1.0, 22, 0.5e-6),
+    ("integral pair", "nfet_01v8", 4.0, 26, INTEGRAL_TAIL / 2),
+    ("integral mirror", "pfet_01v8_lvt", 4.0, 22, INTEGRAL_TAIL / 2),
 ]
 
 
@@ -43,10 +48,16 @@ def main():
     proportional = crossover / plant
     integral = proportional * crossover / 3
     rz = proportional / ERROR_GM
-    ci = ERROR_GM * SUMMING_RATIO / integral
+    integral_gm = INTEGRAL_TAIL / 2 * INTEGRAL_GM_ID
+    ci = integral_gm / integral
+    print(f"integral pair Ki {integral_gm * 1e6:.2f} uS from a {INTEGRAL_TAIL * 1e9:.0f} nA tail")
     cr = 1 / (10 * crossover * rz)
     print(f"plant {plant:.3g} 1/s, proportional gain {proportional:.3f}, integral gain {integral:.3g} 1/s")
     print(f"Rz {rz / 1e3:.0f} kohm ({rz / UNIT_OHM:.1f} units), Ci {ci * 1e12:.2f} pF ({ci / MIM_UNIT_F:.1f} units)")
+
+    # zero with the drawn network, 16 units of Rz and 7 of Ci
+    drawn_integral = integral_gm / (7 * MIM_UNIT_F)
+    print(f"drawn Ci of 7 units puts the zero at {drawn_integral / proportional / crossover:.2f} of crossover")
     print(f"ripple capacitor for a pole at ten times crossover {cr * 1e12:.2f} pF ({cr / MIM_UNIT_F:.1f} units)")
 
     # op-amp compensation
@@ -62,6 +73,9 @@ def main():
     mirror = at_gm_id("pfet_01v8_lvt", 1.0, 12, "slow_cold")
     sink = at_gm_id("nfet_01v8", 4.0, 9, "slow_cold")
     output = at_gm_id("pfet_01v8_lvt", 1.0, 12, "slow_cold")
+    # vrep sits only 0.18 V below vdd at slow_cold
+    integral_pair = at_gm_id("nfet_01v8", 4.0, 26, "slow_cold")
+    integral_mirror = at_gm_id("pfet_01v8_lvt", 4.0, 22, "slow_cold")
     inputs = vdd - 0.4
     tail = inputs - pair["vgs"]
     rows = [
@@ -69,6 +83,8 @@ def main():
         ("input pair", vdd - mirror["vgs"] - tail, pair["vdsat"]),
         ("output at 0.2 V", 0.2, sink["vdsat"]),
         ("output at vdd-0.2", 0.2, output["vdsat"]),
+        ("integral pair", vdd - integral_mirror["vgs"] - (vdd - 0.18 - integral_pair["vgs"]), integral_pair["vdsat"]),
+        ("integral output", 0.18, integral_mirror["vdsat"]),
     ]
     for name, vds, vdsat in rows:
         verdict = "ok" if vds >= vdsat + 0.05 else "SHORT"

@@ -11,17 +11,18 @@ from gmid import at_gm_id  # noqa: E402
 UNIT = 1e-6
 REFERENCE_UNITS = 5
 FLOOR_UNITS = 6
-TAIL_UNITS = 14
+# the top of the window reaches about 1.3 of gmC's lock value at fast_hot, where ib_c locks near 20 uA
+TAIL_UNITS = 22
 VREF_UNITS = 2
 
 R_UNIT = 5345.0
-DEGENERATION_UNITS = 3
+DEGENERATION_UNITS = 2
 
 # device choices: (name, device, L, gm/ID, current in A, fingers, drawn W)
 DEVICES = [
     ("XN0", "nfet_01v8_lvt", 4.0, 10.0, REFERENCE_UNITS * UNIT, REFERENCE_UNITS, 5.0),
     ("XNF", "nfet_01v8_lvt", 4.0, 10.0, FLOOR_UNITS * UNIT, FLOOR_UNITS, 6.0),
-    ("XNT1/2", "nfet_01v8_lvt", 4.0, 10.0, TAIL_UNITS / 2 * UNIT, TAIL_UNITS // 2, 7.0),
+    ("XNT1/2", "nfet_01v8_lvt", 4.0, 10.0, TAIL_UNITS / 2 * UNIT, TAIL_UNITS // 2, 11.0),
     ("XNA/B", "nfet_01v8_lvt", 1.0, 16.0, TAIL_UNITS / 2 * UNIT, 2, 5.4),
     ("XNV", "nfet_01v8", 4.0, 8.0, VREF_UNITS * UNIT, 1, 1.07),
     ("XPR/V", "pfet_01v8_lvt", 2.0, 8.0, VREF_UNITS * UNIT, 1, 4.0),

@@ -69,3 +69,21 @@ configuration as well as tt.
      - minor
      - Changeover switches tie an off unit's bottom plate to its top plate.
      - cap_array_c block bench; the running code-step case is not built yet and is listed as pending.
+   * - C1
+     - With a strong-inversion bias and moderate-inversion transconductors, gm moves faster than 1/R, so
+       the untrimmed spread with low R and C on ss devices could outgrow the array.
+     - serious
+     - The array spans 15:8 units (1.875:1 drawn, about 1.82:1 with the fixed node parasitics). Runs of
+       the whole circuit at 27 C and 1.8 V measured gm going as R to the power -1.18 and an untrimmed
+       spread of 1.88:1 (1.368 MHz with ss and low R and C, 0.727 MHz with ff and high R and C), and
+       every combination trimmed to within 4.1 percent of 1.00 MHz. Where the amplitude loop locked, the
+       held code stayed between 0.937 and 1.064 MHz over -20 to 85 C and 1.62 to 1.98 V.
+     - trim.freq_mhz and trim.freq_untrimmed_mhz (corners). The passives-against-transistors crossings
+       are development runs outside CI, and two of them fail in the amplitude loop (listed as pending).
+   * - C2
+     - A 2.5 pF load on out_q adds to C2 at the slow corner, where no lower code is left.
+     - serious
+     - out_q is specified for at most 0.1 pF, as benched, and its load is no longer described as trimmed.
+       A run at ss with high R and C, -20 C, 1.62 V and code 0 confirmed the case: 0.999 MHz and
+       +0.17 dB I/Q with 0.1 pF, 0.881 MHz and +1.29 dB with 2.5 pF.
+     - Every osc and trim run loads out_q with 0.1 pF. The 2.5 pF run is a development run outside CI.

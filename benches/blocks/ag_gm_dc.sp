@@ -55,6 +55,8 @@ meas dc ib_pos find ib2 at=0.01
 meas dc ib_neg find ib2 at=-0.01
 meas dc ib_zero find ib2 at=0
 meas dc ia_zero find ia at=0
+meas dc offset_a_v when ia=0
+meas dc offset_b_v when ib2=0
 if gm_zero > 0
   let gm_print = gm_zero*1e6
   echo "gm_us = $&gm_print"
@@ -71,6 +73,10 @@ let hd3_pct = abs(cubic/(4*linear))*100
 echo "hd3_pct = $&hd3_pct"
 let offset_mv = offset_v*1000
 echo "offset_mv = $&offset_mv"
+let offset_out_mv = offset_a_v*1000
+let offset_out2_mv = offset_b_v*1000
+echo "gm2_offset_out_mv = $&offset_out_mv"
+echo "gm2_offset_out2_mv = $&offset_out2_mv"
 
 * compare the two outputs of ag_gm2
 let gm_out1 = (ia_pos - ia_neg)/0.02*1e6
@@ -93,7 +99,7 @@ echo "rout_mohm = $&rout_mohm"
 destroy all
 
 * sweep ib for gm versus bias
-foreach level 5u 7u 10u 14u 20u
+foreach level 5u 7u 10u 14u 20u 28u
   alter iib dc = $level
   dc vdiff -0.005 0.005 0.005
   let slope = (i(vout)[2] - i(vout)[0])/0.01*1e6

@@ -1,0 +1,71 @@
+Design failures
+===============
+
+Each entry is a failure met while bringing the design up, with its cause and the fix taken. Runs named
+here are the whole circuit from a supply ramp at the corner given, unless a block bench is named.
+
+Amplitude loop too slow after the start-up overshoot
+----------------------------------------------------
+
+With gmC held at the bottom of its window until bias_ok, Q grows about 1.9 times a cycle and clips near
+1 Vpp within a few microseconds. In the first whole-circuit run at tt, vctl then needed about 100 us to
+reach the lock point and the envelope was still moving 6 percent at 160 us, so osc.running was 0.
+
+Cause: the integral part of agc_amp is a 1:36 copy of the limited error current, which holds vctl's slew
+to about 5 mV/us, and vctl has to travel about 0.4 V from the floor of the window to lock.
+
+Fix: a dead-zone fast path in agc_error. An undegenerated pair on vdet and vrep steers 2 uA, and only
+the share beyond 0.8 of its tail is used, so it is silent within about 30 mV of balance and the
+small-signal loop is unchanged. See the next two entries for how its output is split.
+
+Fast release of the detector dead after an overshoot
+----------------------------------------------------
+
+After the overshoot, vdet stayed 300 mV above vrep and fell only at the droop rate (about 6 mV/us), the
+loop held gmC at the top of its window, the oscillation died and restarted about 35 us later (squegging).
+
+Cause: the release comparator sensed vdet and vrep, which sit within 0.4 V of vdd. Its nMOS pair had
+its drains one pMOS VSG below vdd, which is below its sources once vdet rises, so the pair never
+conducted.
+
+Fix: the release pair senses the two holds against the replica hold, ahead of the level-shifting
+followers (about 0.9 V), with low-Vt pMOS loads.
+
+Fast path as a second integrator limit-cycles
+---------------------------------------------
+
+With the fast path feeding only the summing node, large errors saw two integrators in series (the
+envelope and vctl) with no proportional term. vctl slammed from rail to rail and the amplitude cycled
+between clipping and zero with a period of about 35 us at tt.
+
+Cause: no damping for large errors.
+
+Fix: the fast path also drives the Rz-Ci junction (node m) four times harder than the summing node, so
+a large error moves vctl at once and the integral part follows. Of the variants run at tt (fast path into
+s only, into m only with a larger tail, a weak fast path into s, and both), only the split version
+locked. Halving the integral share then brought start-up from 52 us to 15 us at tt.
+
+gmC could not reach lock at fast_hot
+------------------------------------
+
+At fast_hot with vtoi's window at 6.5 to 18.7 uA, vctl sat at the bottom rail and Q settled by
+compression at 196 mVpp (code 0) or rang about the top of the window (code 3).
+
+Cause: the degenerated transconductor's gm rises only as about the 0.3 power of its bias current, so the
+window gave gmC 0.79 to 1.14 of its lock value at tt, and lock at fast_hot needs a larger share.
+
+Fix: vtoi's split tails went from seven to eleven 1 uA units each, with two resistor units of
+degeneration instead of three, so the window is 6.5 to 24 uA at tt (vtoi_dc block bench) and
+fast_hot locks at 84 mVpp with code 7.
+
+Kit model check stops plain ngspice runs
+----------------------------------------
+
+A plain ngspice run of the whole circuit stopped with a BSIM4 parameter check failure (Pclm not positive)
+for an nfet_01v8_lvt bin in vtoi, while the same netlist ran under signoff.
+
+Cause: signoff runs ngspice with its own initialisation (HSPICE compatibility and no model check). Plain
+runs without it read the lvt model bins differently.
+
+Fix: development runs of the whole circuit use the same initialisation as signoff. The command benches
+run inside signoff and inherit it.
