@@ -27,23 +27,28 @@ configuration as well as tt.
      - Q's DC offset (3 sigma 13 to 16 mV) passes one for one through a single-ended detector.
      - serious
      - Positive and negative peaks of the two anti-phase pre-gain outputs are held apart and averaged.
-     - osc.q_offset_mv beside osc.amp_q_mvpp over the eight mismatch samples.
+     - osc.q_offset_mv beside osc.amp_q_mvpp over the eight mismatch samples, and the peak_det_offset
+       block bench (vdet - vrep with Q offset by -40, 0 and +40 mV).
    * - R3
      - From a low gmC floor the amplitude clips, the integrator winds up and the oscillation squegs.
      - serious
      - vtoi clamps gmC to a window, the error into agc_amp is limited by its tail and peak_det releases fast
-       above vrep.
+       above vrep. A dead-zone fast path in agc_amp moves vctl at about 50 mV/us once the error exceeds
+       about 50 mV, proportionally as well as integrally, so the start-up overshoot is pulled down
+       without a limit cycle.
      - osc.t_start_us, osc.q_peak_max_mv and osc.vctl_max_v (corners); agc_amp_step block bench.
    * - R4
      - The uncharged integrator can start gmC above lock, giving 120 to 135 us of start-up.
      - serious
      - vtoi holds the low end of its window until bias_ok.
-     - osc.vctl_at_bias_ok_v and osc.t_start_us at fast_hot; vtoi_dc block bench with bias_ok low.
+     - osc.vctl_at_bias_ok_v and osc.t_start_us at fast_hot; vtoi_dc block bench with bias_ok low. The
+       case with the integrator capacitor preset to its ceiling is not built yet and is listed as pending.
    * - R5
      - gmA's gm expansion at gm/ID 15 to 18 puts a right-half-plane envelope pole near the crossover.
      - serious
      - gmA runs at gm/ID 12 or below with res_high_po degeneration between split tails.
-     - ag_gm_dc block bench (gm against differential input) and osc.t_start_us at slow_cold.
+     - ag_gm_dc block bench (gm against differential input) and osc.t_start_us at slow_cold. The 5 mV
+       step of vref_amp after lock at slow_cold is not built yet and is listed as pending.
    * - R6
      - gmA's third harmonic at 71 mV peak was left out of the THD budget.
      - serious

@@ -63,7 +63,40 @@ it also moves the I/Q ratio, so out_q must see no more than the 0.1 pF that ever
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole run of `signoff run signoff/pohquadtone.toml` on the schematic
+netlists (transistors, kit devices, estimated wire loads, no extracted layout). None comes from the
+model, which is not built yet. The osc bench searches each corner's code at 27 °C and 1.8 V, then runs
+160 µs from a 1 µs supply ramp at the corner's supply and temperature; figures are taken on the last
+20 settled cycles. Corners: tt (1.8 V, 27 °C), slow_cold (ss, high R and C, 1.62 V, −20 °C) and
+fast_hot (ff, low R and C, 1.98 V, 85 °C).
+
+| figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| oscillating and amplitude-locked (osc.running) | 1 | 1 | 1 | 1 |
+| code chosen (osc.code) | | 3 | 0 | 6 |
+| frequency (osc.freq_mhz) | 0.92 to 1.08 MHz | 0.976 | 0.997 | 1.049 |
+| lag of Q behind I (osc.phase_deg) | 87 to 93° | 89.22 | 89.17 | 89.02 |
+| THD of I (osc.thd_i_pct) | at most 1 %, stretch 0.3 % | 0.128 | 0.172 | 0.176 |
+| THD of Q (osc.thd_q_pct) | at most 1 %, stretch 0.3 % | 0.104 | 0.188 | 0.092 |
+| Q amplitude (osc.amp_q_mvpp) | 80 to 120 mVpp | 100.0 | 102.9 | 97.6 |
+| I amplitude (osc.amp_i_mvpp) | | 96.1 | 104.2 | 89.1 |
+| I over Q (osc.iq_ratio_db) | stretch ±0.5 dB | −0.34 | +0.13 | −0.78 |
+| start-up to ±10 % of final (osc.t_start_us) | at most 80 µs | 24.4 | 33.2 | 48.7 |
+| supply current (osc.idd_ua) | at most 300 µA at tt | 241 | 153 | 424 |
+| trimmed frequency over −20 and 85 °C, 1.62 and 1.98 V (trim.freq_mhz) | 0.92 to 1.08 MHz | 0.940 to 1.053 over all three corners | | |
+| agc_amp phase margin (opamp_loop.pm_deg) | at least 60° | 84.0 | 86.1 | 82.1 |
+| bias start-up (bias_start.t_start_us) | at most 10 µs | 1.25 | 1.23 | 1.26 |
+| bias reference current (bias_start.iref_ua) | at least 2 µA | 10.2 | 6.9 | 16.8 |
+
+Over the eight fixed-seed mismatch samples at tt, the phase stays within 89.06 to 89.27°. Seven samples
+lock between 82.5 and 118.5 mVpp; sample 6, whose Q carries a DC offset of +43 mV, settles at
+175 mVpp, so the mismatch row of the Q amplitude is not met and is listed in signoff/pending with the
+model's frequency row and the parts that are not built yet (the model, the drawn core, the planted
+faults and the datasheet). The run's verdict is SIGNOFF OPEN.
+
+![I and Q at tt](doc/plots/iq_tt.png)
+
+The plot shows the tt run of the table: the whole record from the supply ramp, and the last five cycles.
 
 ## Getting started
 
