@@ -14,7 +14,7 @@ sizing:
 	@for script in design/size_*.py; do echo "== $$script"; $(PYTHON) $$script || exit 1; done
 
 sim:
-	signoff sim $(CONFIG) osc --corner tt
+	signoff sim $(CONFIG) osc --corner tt --samples 0
 	$(PYTHON) benches/plot_iq.py $(OSC_RUN)/osc_main.txt build/plots/iq_tt.png
 
 blocks:

@@ -69,3 +69,54 @@ runs without it read the lvt model bins differently.
 
 Fix: development runs of the whole circuit use the same initialisation as signoff. The command benches
 run inside signoff and inherit it.
+
+Integrator offset moved the amplitude with corner
+--------------------------------------------------
+
+With the loop locked, vdet settled 25 mV above vrep at slow_cold and 29 mV below it at fast_hot, which
+put Q at 118.8 and 84.0 mVpp.
+
+Cause: the integral current was a 1:36 copy of the error stage, made of a low-Vt pMOS source and a
+series-stacked nMOS sink that did not track each other. Because the integral transconductance is about
+0.2 uS, a few nA of difference is tens of mV at vdet. A low-Vt pMOS in the fast path also leaked 4 nA
+into the summing node at fast_hot.
+
+Fix: the integral current comes from its own weak-inversion OTA (nfet_01v8 pair W=4 L=8 with a
+symmetric pfet_01v8_lvt mirror and a 16 nA tail), so its offset is a threshold mismatch, and the fast
+path's output mirror is regular-Vt. The settled vdet - vrep is now within 5 mV at the three corners.
+
+Q's DC offset under mismatch
+----------------------------
+
+Over the eight mismatch samples, Q sat -33 to +40 mV from vmid (23 mV rms at the core's DC point),
+against 10 to 16 mV for three sigma in the plan, and four samples did not lock.
+
+Cause: the p mirrors of the transconductors (pfet_01v8_lvt, 3/1) set the balance of the output current,
+and their threshold mismatch referred through gm gives about 11 mV a cell.
+
+Fix, partial: larger tail devices, pfet_01v8_lvt mirrors at 2/1.2 with a higher overdrive and
+regular-Vt n mirrors took the core's offset to 13 mV rms. Larger p mirrors would slow the d1 and d2
+poles and cost about 0.5 dB of I/Q ratio a degree, so the rest needs a system fix.
+
+Q amplitude under mismatch (attempts on the mismatch row)
+---------------------------------------------------------
+
+With the transconductor fix above, seven of the eight samples lock between 82.5 and 118.5 mVpp, but
+sample 6, with Q offset by +43 mV, settles at 175 mVpp (whole sign-off run).
+
+Cause: the fast release compares the two holds in parallel with the replica hold. In weak inversion the
+parallel pair follows the higher hold, so a DC offset on Q lifts one hold, keeps the release firing and
+makes the detector read low.
+
+Attempts, each run on the whole circuit at tt, slow_cold, fast_hot and the offending samples:
+
+#. The transconductor matching above. Samples 1 and 4 moved into the window; sample 6 did not.
+#. The release compares vdet with vrep through matched nMOS followers, which follows the average of the
+   holds, with a threshold near 20 mV. The offset error fell from 82 to 33 mV at vdet
+   (peak_det_offset block bench), but tt squegged, because the release then only acted 20 mV above
+   balance and the detector followed a falling amplitude at the droop rate.
+#. The same with the threshold near 15 mV and near 3 mV. tt locked again (start-up 17 us with 3 mV),
+   but fast_hot kept ringing (27 percent envelope drift at 120 us) and sample 6 still failed.
+
+The committed detector keeps the parallel release, because it holds every corner. The row stays in
+signoff/pending.
