@@ -28,7 +28,10 @@ XM5 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps
 
 * output stage
 XM6 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XM7 out nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+* output sink at 10 uA
+* The sink must exceed the proportional and fast-path currents that node m can push through Rz
+* together (about 4.7 uA), otherwise vctl latches high after a large overshoot.
+XM7 out nb vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * Miller compensation
 XRC1 o1 rc1 vss sky130_fd_pr__res_high_po W=1.41 L=22
@@ -49,34 +52,28 @@ XRD2 rd tb vss agc_r8
 * output mirrors
 XME5 ea ea vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XME6 eb eb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XME7 m ea vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* proportional copy at three times the pair current, so Kp near 1.8
+XME7 m ea vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XME8 nm eb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XME9 nm nm vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XME10 m nm vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XME10 m nm vss vss sky130_fd_pr__nfet_01v8 W=6 L=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * integral pair, its own mirror into s
 * The pair runs in weak inversion, so its offset at vdet stays near one VT mismatch and Ki
-* (about 0.24 uS) comes from the tail current alone.
+* (about 0.8 uS) comes from the tail current alone. Ki/Kp sets the slow closed-loop pole that
+* governs the settling after a start-up overshoot.
 XMI1 ia inp ti vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI2 s inn ti vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI3 ia ia vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI4 s ia vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* integral tail, 16 nA from ten long devices in series
+* integral tail, about 50 nA from two long devices in series
 XMI5 ti nb t1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI6 t1 nb t2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI7 t2 nb t3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI8 t3 nb t4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI9 t4 nb t5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI10 t5 nb t6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI11 t6 nb t7 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI12 t7 nb t8 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI13 t8 nb t9 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI14 t9 nb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI6 t1 nb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * fast path, an undegenerated pair whose share beyond 0.8 of its tail goes straight into s
 * It stays off within about 30 mV of balance, so the small-signal loop is unchanged, and it
-* slews vctl near 90 mV/us after a start-up overshoot, where the integral pair alone gives 2.5 mV/us.
+* slews vctl near 90 mV/us after a start-up overshoot, where the integral pair alone gives about 8 mV/us.
 XMF1 fa inp ft vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMF2 fb inn ft vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * tail, 2 uA

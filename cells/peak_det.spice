@@ -67,41 +67,79 @@ XCH3 h2 vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
 XCH4 h2 vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
 
 * droop and replica sinks
+* About 26 nA of droop on each hold lets vdet follow an envelope that falls about 12% per us,
+* and the replica runs at six droop units so the hold level matches it at lock.
 XMB3 nd pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD0 nd nd vss vss sky130_fd_pr__nfet_01v8 W=20 L=8 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMD1 h1 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD2 h2 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD3 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD4 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD5 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD6 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD7 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD8 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD1 h1 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD2 h2 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD3 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD4 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD5 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD6 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD7 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD8 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * level-shift buffers and averaging
-XMS1 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2 s2 pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS3 vrep pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The averaging string is long and the followers run at 2.5 uA, because a Q offset of 45 mV puts
+* 0.2 V between s1 and s2 and a short string would starve the higher follower.
+XMS1 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2 s2 pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3 vrep pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMU1 vss h1 s1 s1 sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMU2 vss h2 s2 s2 sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMU3 vss h3 vrep vrep sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRA1 s1 ma1 vss peak_det_r8
-XRA2 ma1 vdet vss peak_det_r8
-XRA3 s2 ma2 vss peak_det_r8
-XRA4 ma2 vdet vss peak_det_r8
+XRA2 ma1 ma2 vss peak_det_r8
+XRA3 ma2 ma3 vss peak_det_r8
+XRA4 ma3 vdet vss peak_det_r8
+XRA5 s2 mb1 vss peak_det_r8
+XRA6 mb1 mb2 vss peak_det_r8
+XRA7 mb2 mb3 vss peak_det_r8
+XRA8 mb3 vdet vss peak_det_r8
 
-* fast release above threshold
-* The pair compares the holds with the replica hold ahead of the level shifters, because vdet and
-* vrep sit within 0.4 V of vdd and leave its drains below its sources after an overshoot.
-XMC1A pr h1 tc vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC1B pr h2 tc vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC2 vdd h3 tc vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC3 tc ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ripple filter, the string's 86 kohm with 1.8 pF puts a pole near 1 MHz
+XCF1 vdet vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XCF2 vdet vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+
+* fast release on the mean of the holds
+* Each hold has its own degenerated pair against the replica hold, and the two pairs sum their
+* currents into pr and into pq. Because each pair is odd about its balance, a Q offset that lifts
+* one hold and lowers the other leaves the crossing at mean(h1, h2) = h3, so the release ignores it.
+XMC1A pr h1 ta vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2A pq h3 tc vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC1B pr h2 tb vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2B pq h3 td vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRCA1 ta rca1 vss peak_det_r8
+XRCA2 rca1 rca2 vss peak_det_r8
+XRCA3 rca2 rca3 vss peak_det_r8
+XRCA4 rca3 tc vss peak_det_r8
+XRCB1 tb rcb1 vss peak_det_r8
+XRCB2 rcb1 rcb2 vss peak_det_r8
+XRCB3 rcb2 rcb3 vss peak_det_r8
+XRCB4 rcb3 td vss peak_det_r8
+
+* release tails, 1.25 uA each
+XMC3A ta ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC3B tb ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC3C tc ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC3D td ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pr sourced and pq sunk at rel
+* The threshold is the replica side's own current rather than a copy of ib, so tails squeezed
+* at slow_cold move both sides together and the crossing stays at balance.
 XMC4 pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC5 rel pr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC6 rel ib vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=4 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMC10 pq pq vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC11 nq pq vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC12 nq nq vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC6 rel nq vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* threshold, about 0.35 uA, so the release starts near 20 mV of hold excess
+XMC13 rel ib vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* release sinks, a fifth of the excess
 XMC7 rel rel vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC8 h1 rel vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC9 h2 rel vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC8 h1 rel vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC9 h2 rel vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends peak_det

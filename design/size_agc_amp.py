@@ -16,18 +16,22 @@ KD = 3.37
 AMPLITUDE = 0.05
 CROSSOVER_HZ = 25e3
 
-# error stage, measured on its own
+# error stage, measured on its own, and its copy ratio into m
 ERROR_GM = 3.8e-6
+COPY_RATIO = 3
+
+# output stage current, above what m can push through Rz
+OUTPUT_CURRENT = 10e-6
 
 # integral pair in weak inversion, Ki = (I_tail/2)*gm/ID
-INTEGRAL_TAIL = 16e-9
+INTEGRAL_TAIL = 50e-9
 INTEGRAL_GM_ID = 30
 
 ROLES = [
     ("op-amp pair", "nfet_01v8_lvt", 2.0, 18, 0.625e-6),
     ("op-amp mirror", "pfet_01v8_lvt", 1.0, 12, 0.625e-6),
-    ("output device", "pfet_01v8_lvt", 1.0, 12, 5e-6),
-    ("output sink", "nfet_01v8", 4.0, 9, 5e-6),
+    ("output device", "pfet_01v8_lvt", 1.0, 12, OUTPUT_CURRENT),
+    ("output sink", "nfet_01v8", 4.0, 9, OUTPUT_CURRENT),
     ("error pair", "nfet_01v8_lvt", 1.0, 22, 0.5e-6),
     ("integral pair", "nfet_01v8", 4.0, 26, INTEGRAL_TAIL / 2),
     ("integral mirror", "pfet_01v8_lvt", 4.0, 22, INTEGRAL_TAIL / 2),
@@ -47,7 +51,7 @@ def main():
     crossover = 2 * math.pi * CROSSOVER_HZ
     proportional = crossover / plant
     integral = proportional * crossover / 3
-    rz = proportional / ERROR_GM
+    rz = proportional / (ERROR_GM * COPY_RATIO)
     integral_gm = INTEGRAL_TAIL / 2 * INTEGRAL_GM_ID
     ci = integral_gm / integral
     print(f"integral pair Ki {integral_gm * 1e6:.2f} uS from a {INTEGRAL_TAIL * 1e9:.0f} nA tail")
@@ -62,7 +66,7 @@ def main():
 
     # op-amp compensation
     gm1 = 18 * 0.625e-6
-    gm2 = 12 * 5e-6
+    gm2 = 12 * OUTPUT_CURRENT
     cc = MIM_UNIT_F
     print(f"op-amp unity gain near {gm1 / (2 * math.pi * cc) / 1e6:.1f} MHz, nulling resistor {1 / gm2 / 1e3:.0f} kohm")
 

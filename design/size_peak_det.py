@@ -7,14 +7,19 @@ UNIT_OHM = 5345.0
 LOAD_UNITS = 48
 DEGENERATION_UNITS = 1
 SIDE_CURRENT = 2.5e-6
+RELEASE_TAIL = 1.25e-6
+RELEASE_UNITS = 32
+AVERAGE_UNITS = 32
+BUFFER_CURRENT = 2.5e-6
+Q_OFFSET = 0.045
 
 # device, L, gm/ID and current of each role
 ROLES = [
     ("pre-gain pair", "nfet_01v8_lvt", 1.0, 20, SIDE_CURRENT),
     ("unit sink", "nfet_01v8", 4.0, 9, 1.25e-6),
-    ("pmos source", "pfet_01v8", 2.0, 10, 1.25e-6),
-    ("buffer", "pfet_01v8_lvt", 1.0, 12, 1.25e-6),
-    ("release pair", "nfet_01v8_lvt", 1.0, 20, 0.6e-6),
+    ("pmos source", "pfet_01v8", 2.0, 10, BUFFER_CURRENT),
+    ("buffer", "pfet_01v8_lvt", 1.0, 12, BUFFER_CURRENT),
+    ("release pair", "nfet_01v8_lvt", 1.0, 20, RELEASE_TAIL),
 ]
 
 
@@ -32,6 +37,15 @@ def main():
     gain = load / (DEGENERATION_UNITS * UNIT_OHM + 2 / gm)
     print(f"pre-gain per side {gain:.2f} (load {load / 1e3:.0f} kohm, drop {load * SIDE_CURRENT:.2f} V)")
 
+    # release pairs stay linear across the hold split that a Q offset causes
+    release_range = RELEASE_TAIL * (RELEASE_UNITS * UNIT_OHM + 2 / (20 * RELEASE_TAIL))
+    split = gain * Q_OFFSET + gain * 0.05
+    print(f"release pair linear to {release_range * 1e3:.0f} mV, hold split at {Q_OFFSET * 1e3:.0f} mV offset {split * 1e3:.0f} mV")
+
+    # averaging string against the buffer current
+    leak = 2 * gain * Q_OFFSET / (2 * AVERAGE_UNITS * UNIT_OHM)
+    print(f"averaging string carries {leak * 1e6:.2f} uA of the {BUFFER_CURRENT * 1e6:.1f} uA buffer current")
+
     # headroom at slow_cold with the Q peak at the pre-gain output
     print("headroom at slow_cold, 1.62 V, signal at its peak")
     vdd, vmid, swing = 1.62, 0.81, gain * 0.05
@@ -45,12 +59,15 @@ def main():
     high = vdd - load * SIDE_CURRENT + swing
     hold = high - follower["vgs"] - 0.08
     vdet = hold + buffer["vgs"]
+    release_tail = hold - gain * Q_OFFSET - pair["vgs"]
     rows = [
         ("tail sink", tail, sink["vdsat"]),
         ("pre-gain pair", low - tail, pair["vdsat"]),
         ("hold follower", vdd - hold, follower["vdsat"]),
         ("buffer source", vdd - vdet, source["vdsat"]),
         ("buffer", vdet, buffer["vdsat"]),
+        ("buffer source, offset", vdd - vdet - gain * Q_OFFSET, source["vdsat"]),
+        ("release tail, offset", release_tail, sink["vdsat"]),
     ]
     for name, vds, vdsat in rows:
         verdict = "ok" if vds >= vdsat + 0.05 else "SHORT"

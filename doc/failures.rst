@@ -118,5 +118,27 @@ Attempts, each run on the whole circuit at tt, slow_cold, fast_hot and the offen
 #. The same with the threshold near 15 mV and near 3 mV. tt locked again (start-up 17 us with 3 mV),
    but fast_hot kept ringing (27 percent envelope drift at 120 us) and sample 6 still failed.
 
-The committed detector keeps the parallel release, because it holds every corner. The row stays in
-signoff/pending.
+#. The fix that was kept. Most of the offset error came from the averaging string, not the release:
+   with 45 mV on Q, s1 and s2 sit about 0.2 V apart and the 16-unit string drew nearly all of the
+   higher follower's current. The string is now 32 units a side with 2.5 uA level shifters. The release
+   uses two degenerated pairs, h1 against h3 and h2 against h3, summed, so it crosses at the mean of the
+   holds, with a threshold of about 20 mV of hold excess taken from the pairs' own current and a release
+   strength of a fifth of the excess. The droop doubled to about 26 nA a hold, so vdet follows a decay of
+   about 12 percent a microsecond, and two MIM units filter vdet. In agc_amp, the proportional copy into
+   m is three times larger and the integral tail five times larger. Every corner and all eight samples
+   now lock (84.3 to 112.9 mVpp over the samples, whole sign-off run), and the peak_det_offset block
+   bench moves by about 14 mV at vdet for 40 mV of offset, against 82 mV before.
+
+   The cost is distortion and current: THD of I at tt rose from 0.13 to 0.22 percent, from the larger
+   proportional gain and the droop ripple, and the supply current at tt from 241 to 260 uA.
+
+agc_amp output latched high
+---------------------------
+
+With the proportional copy tripled, one mismatch sample (tt_sample_2) latched with vctl at 1.2 V and the
+summing node at vdd.
+
+Cause: the proportional and fast-path currents into m could exceed the 5 uA sink of the op-amp's output
+stage, so the output could no longer pull vctl down.
+
+Fix: the output sink is doubled to about 10 uA.

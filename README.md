@@ -2,7 +2,7 @@
 
 pohquadtone is a 1 MHz quadrature sine source for the bias-control loop of a SKY130 optical-link
 modulator. Its I and Q tones drive the dither and the lock-in demodulator. It runs from 1.62 to 1.98 V
-over -20 to 85 °C and draws about 240 µA.
+over -20 to 85 °C and draws about 260 µA at typical.
 
 The core is the single-VDGA quadrature oscillator of Channumsin and Tangsrirat ("Compact electronically
 tunable quadrature oscillator using single voltage differencing gain amplifier (VDGA) and all grounded
@@ -75,24 +75,26 @@ fast_hot (ff, low R and C, 1.98 V, 85 °C).
 | oscillating and amplitude-locked (osc.running) | 1 | 1 | 1 | 1 |
 | code chosen (osc.code) | | 3 | 0 | 6 |
 | frequency (osc.freq_mhz) | 0.92 to 1.08 MHz | 0.976 | 0.997 | 1.049 |
-| lag of Q behind I (osc.phase_deg) | 87 to 93° | 89.22 | 89.17 | 89.02 |
-| THD of I (osc.thd_i_pct) | at most 1 %, stretch 0.3 % | 0.128 | 0.172 | 0.176 |
-| THD of Q (osc.thd_q_pct) | at most 1 %, stretch 0.3 % | 0.104 | 0.188 | 0.092 |
-| Q amplitude (osc.amp_q_mvpp) | 80 to 120 mVpp | 100.0 | 102.9 | 97.6 |
-| I amplitude (osc.amp_i_mvpp) | | 96.1 | 104.2 | 89.1 |
+| untrimmed frequency, code 3 at 27 °C and 1.8 V (trim.freq_untrimmed_mhz) | reported | 0.975 | 0.763 | 1.295 |
+| lag of Q behind I (osc.phase_deg) | 87 to 93° | 89.23 | 89.17 | 89.04 |
+| THD of I (osc.thd_i_pct) | at most 1 %, stretch 0.3 % | 0.221 | 0.228 | 0.264 |
+| THD of Q (osc.thd_q_pct) | at most 1 %, stretch 0.3 % | 0.129 | 0.212 | 0.117 |
+| Q amplitude (osc.amp_q_mvpp) | 80 to 120 mVpp | 100.2 | 103.1 | 97.9 |
+| I amplitude (osc.amp_i_mvpp) | | 96.2 | 104.4 | 89.5 |
 | I over Q (osc.iq_ratio_db) | stretch ±0.5 dB | −0.34 | +0.13 | −0.78 |
-| start-up to ±10 % of final (osc.t_start_us) | at most 80 µs | 24.4 | 33.2 | 48.7 |
-| supply current (osc.idd_ua) | at most 300 µA at tt | 241 | 153 | 424 |
-| trimmed frequency over −20 and 85 °C, 1.62 and 1.98 V (trim.freq_mhz) | 0.92 to 1.08 MHz | 0.940 to 1.053 over all three corners | | |
-| agc_amp phase margin (opamp_loop.pm_deg) | at least 60° | 84.0 | 86.1 | 82.1 |
+| start-up to ±10 % of final (osc.t_start_us) | at most 80 µs | 28.5 | 56.8 | 17.2 |
+| supply current (osc.idd_ua) | at most 300 µA at tt | 259.5 | 165.3 | 454.2 |
+| trimmed frequency at −20 and 85 °C, 1.62 and 1.98 V (trim.freq_mhz) | 0.92 to 1.08 MHz | 0.940 to 0.992 | 0.996 to 1.053 | 0.995 to 1.049 |
+| agc_amp phase margin (opamp_loop.pm_deg) | at least 60° | 89.4 | 91.6 | 87.4 |
 | bias start-up (bias_start.t_start_us) | at most 10 µs | 1.25 | 1.23 | 1.26 |
 | bias reference current (bias_start.iref_ua) | at least 2 µA | 10.2 | 6.9 | 16.8 |
 
-Over the eight fixed-seed mismatch samples at tt, the phase stays within 89.06 to 89.27°. Seven samples
-lock between 82.5 and 118.5 mVpp; sample 6, whose Q carries a DC offset of +43 mV, settles at
-175 mVpp, so the mismatch row of the Q amplitude is not met and is listed in signoff/pending with the
-model's frequency row and the parts that are not built yet (the model, the drawn core, the planted
-faults and the datasheet). The run's verdict is SIGNOFF OPEN.
+Over the eight fixed-seed mismatch samples at tt, every sample oscillates and locks. The phase stays
+within 89.05 to 89.28°, the Q amplitude within 84.3 to 112.9 mVpp and the start-up within 22.6 to
+62.9 µs, while Q's DC offset spreads from −25.8 to +44.7 mV. The I over Q ratio misses its stretch
+row at fast_hot, which gates nothing. The run's verdict is SIGNOFF OPEN, because the model's frequency
+row and the parts that are not built yet (the model, the drawn core, the planted faults and the
+datasheet) stand in signoff/pending, with the open design points.
 
 ![I and Q at tt](doc/plots/iq_tt.png)
 
