@@ -52,8 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (bench.BenchError, measure.MeasurementError) as error:
-        print(f"osc: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_command(main, "osc")

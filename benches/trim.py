@@ -27,8 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (bench.BenchError, measure.MeasurementError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_command(main, "trim")

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit existed, by reading and hand calculation. The first review
-gave findings R1 to R10, which were folded into the plan before the first cut. The second gave cases C1
-and C2. Each finding below names its failing case, its severity, the fix that was taken and the test or
-run that covers it. A run marked "corners" needs the slow_cold and fast_hot corners of the sign-off
-configuration as well as tt.
+The architecture was reviewed twice before any circuit existed, by reading and hand calculation. The
+first review gave findings R1 to R10, which were folded into the architecture before the first cut. The
+second gave cases C1 and C2, which were checked on the first cut. Each finding below names its failing
+case, its severity, the fix that was taken and the test or run that covers it. A run marked "corners"
+needs the slow_cold and fast_hot corners of the sign-off configuration as well as tt.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,9 @@ configuration as well as tt.
        every combination trimmed to within 4.1 percent of 1.00 MHz. Where the amplitude loop locked, the
        held code stayed between 0.937 and 1.064 MHz over -20 to 85 C and 1.62 to 1.98 V.
      - trim.freq_mhz and trim.freq_untrimmed_mhz (corners). The passives-against-transistors crossings
-       are development runs outside CI, and two of them fail in the amplitude loop (listed as pending).
+       are development runs outside CI. Two of them failed in the amplitude loop before it was reworked
+       and lock since (see the design failure notes); the crossings are listed as pending until every
+       block has been run there.
    * - C2
      - A 2.5 pF load on out_q adds to C2 at the slow corner, where no lower code is left.
      - serious

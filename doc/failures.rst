@@ -89,7 +89,7 @@ Q's DC offset under mismatch
 ----------------------------
 
 Over the eight mismatch samples, Q sat -33 to +40 mV from vmid (23 mV rms at the core's DC point),
-against 10 to 16 mV for three sigma in the plan, and four samples did not lock.
+against the 10 to 16 mV for three sigma that the amplitude budget allows, and four samples did not lock.
 
 Cause: the p mirrors of the transconductors (pfet_01v8_lvt, 3/1) set the balance of the output current,
 and their threshold mismatch referred through gm gives about 11 mV a cell.
@@ -142,3 +142,16 @@ Cause: the proportional and fast-path currents into m could exceed the 5 uA sink
 stage, so the output could no longer pull vctl down.
 
 Fix: the output sink is doubled to about 10 uA.
+
+Amplitude loop at the passives-against-transistors crossings
+------------------------------------------------------------
+
+Before the loop rework above, two crossings of the whole circuit failed at their trimmed codes: ff with
+high R and C latched near 1.1 Vpp at 1.98 V (vdet held 280 mV above vrep while vctl stopped moving),
+and ss with low R and C squegged at 85 C and 1.62 V.
+
+Cause: the same slow detector release and weak proportional path as in the mismatch samples.
+
+Fix: the loop rework. Rerun on the present cells, ff with high R and C at 1.98 V locks at 102.1, 99.7
+and 98.0 mVpp at -20, 27 and 85 C (code 0), and ss with low R and C at 85 C and 1.62 V locks at
+88.0 mVpp (code 7, THD of I 0.65 percent).

@@ -166,3 +166,13 @@ def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     sys.stdout.flush()
+
+
+def run_command(main, name):
+    """Run a command bench's main and exit non-zero on any failed simulation or measurement."""
+    try:
+        status = main()
+    except (BenchError, measure.MeasurementError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        status = 1
+    sys.exit(status)
