@@ -114,7 +114,7 @@ def simulate(environment, run):
         result = subprocess.run(["ngspice", "-b", f"{run.name}.sp"], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or "rror" in text and "simulation(s) aborted" in text:
+    if result.returncode != 0 or "simulation(s) aborted" in text:
         raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}); see {log}")
     names = run.saves + ["idd"]
     try:
