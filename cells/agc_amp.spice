@@ -71,9 +71,9 @@ XMI4 s ia vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps
 XMI5 ti nb t1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI6 t1 nb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* fast path, an undegenerated pair whose share beyond 0.8 of its tail goes straight into s
-* It stays off within about 30 mV of balance, so the small-signal loop is unchanged, and it
-* slews vctl near 90 mV/us after a start-up overshoot, where the integral pair alone gives about 8 mV/us.
+* fast path, an undegenerated pair whose share beyond 0.8 of its tail drives s and, four times harder, m
+* It stays off near balance, so the small-signal loop is unchanged, and after a start-up overshoot
+* it moves vctl by tens of mV/us, where the integral pair alone manages a few.
 XMF1 fa inp ft vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMF2 fb inn ft vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * tail, 2 uA

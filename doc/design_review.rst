@@ -33,7 +33,7 @@ needs the slow_cold and fast_hot corners of the sign-off configuration as well a
      - From a low gmC floor the amplitude clips, the integrator winds up and the oscillation squegs.
      - serious
      - vtoi clamps gmC to a window, the error into agc_amp is limited by its tail and peak_det releases fast
-       above vrep. A dead-zone fast path in agc_amp moves vctl at about 50 mV/us once the error exceeds
+       above vrep. A dead-zone fast path in agc_amp moves vctl by tens of mV/us once the error exceeds
        about 50 mV, proportionally as well as integrally, so the start-up overshoot is pulled down
        without a limit cycle.
      - osc.t_start_us, osc.q_peak_max_mv and osc.vctl_max_v (corners); agc_amp_step block bench.

@@ -15,7 +15,7 @@ Cause: the integral part of agc_amp is a 1:36 copy of the limited error current,
 to about 5 mV/us, and vctl has to travel about 0.4 V from the floor of the window to lock.
 
 Fix: a dead-zone fast path in agc_error. An undegenerated pair on vdet and vrep steers 2 uA, and only
-the share beyond 0.8 of its tail is used, so it is silent within about 30 mV of balance and the
+the share beyond 0.8 of its tail is used, so it is silent within a few tens of mV of balance and the
 small-signal loop is unchanged. See the next two entries for how its output is split.
 
 Fast release of the detector dead after an overshoot
