@@ -59,6 +59,23 @@ def width_for(device, length, gm_id, drain_current, corner="tt"):
     return drain_current / at_gm_id(device, length, gm_id, corner)["id_per_um"]
 
 
+def at_length(device, length, gm_id, drain_current, corner="tt"):
+    """Operating point and width at any L inside the swept range, W/L interpolated between lengths."""
+    swept = lengths(device, corner)
+    if length in swept:
+        return at_gm_id(device, length, gm_id, corner), width_for(device, length, gm_id, drain_current, corner)
+    if not swept[0] < length < swept[-1]:
+        raise ValueError(f"L = {length} um lies outside the swept {swept[0]} to {swept[-1]} um of {device}")
+    short = max(value for value in swept if value < length)
+    long = min(value for value in swept if value > length)
+    share = (length - short) / (long - short)
+    low, high = at_gm_id(device, short, gm_id, corner), at_gm_id(device, long, gm_id, corner)
+    point = {key: low[key] + share * (high[key] - low[key]) for key in low}
+    aspect = ((1 - share) * width_for(device, short, gm_id, drain_current, corner) / short
+              + share * width_for(device, long, gm_id, drain_current, corner) / long)
+    return point, aspect * length
+
+
 def junctions(width, fingers=1, extension=0.29):
     """AD, AS, PD and PS for a device of total width W in um split into fingers."""
     finger = width / fingers

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gmid import at_gm_id, lengths, width_for  # noqa: E402
+from gmid import at_gm_id, at_length  # noqa: E402
 
 IB = 10e-6
 TAIL = IB / 2
@@ -41,26 +41,11 @@ MATCHED = [
 ]
 
 
-def width_at(device, length, gm_id, current, corner):
-    """Operating point and W at any L, with W/L interpolated linearly between the swept lengths."""
-    swept = lengths(device, corner)
-    if length in swept:
-        return at_gm_id(device, length, gm_id, corner), width_for(device, length, gm_id, current, corner)
-    short = max(value for value in swept if value < length)
-    long = min(value for value in swept if value > length)
-    share = (length - short) / (long - short)
-    low, high = at_gm_id(device, short, gm_id, corner), at_gm_id(device, long, gm_id, corner)
-    point = {key: low[key] + share * (high[key] - low[key]) for key in low}
-    aspect = ((1 - share) * width_for(device, short, gm_id, current, corner) / short
-              + share * width_for(device, long, gm_id, current, corner) / long)
-    return point, aspect * length
-
-
 def size():
     print("sizing ag_gm at tt from the tables")
     print(f"{'device':10} {'type':14} {'L':>4} {'gm/ID':>6} {'I uA':>6} {'W um':>7} {'VGS':>6} {'VDSAT':>6}")
     for name, device, length, gm_id, current in DEVICES:
-        point, width = width_at(device, length, gm_id, current, "tt")
+        point, width = at_length(device, length, gm_id, current, "tt")
         print(f"{name:10} {device:14} {length:4.1f} {gm_id:6.1f} {current * 1e6:6.2f} "
               f"{width:7.2f} {point['vgs']:6.3f} {point['vdsat']:6.3f}")
 
