@@ -9,7 +9,9 @@ Amplitude loop too slow after the start-up overshoot
 
 With gmC held at the bottom of its window until bias_ok, Q grows about 1.9 times a cycle and clips near
 1 Vpp within a few microseconds. In the first whole-circuit run at tt, vctl then needed about 100 us to
-reach the lock point and the envelope was still moving 6 percent at 160 us, so osc.running was 0.
+reach the lock point and the envelope was still moving 6 percent at 160 us, so osc.running was 0. The
+code search suffered too: its 30 us runs measured the clipped oscillation, which ran at 0.60 MHz at
+code 3, so the search chose code 0 and the main run landed at 1.33 MHz.
 
 Cause: the integral part of agc_amp is a 1:36 copy of the limited error current, which holds vctl's slew
 to about 5 mV/us, and vctl has to travel about 0.4 V from the floor of the window to lock.
