@@ -176,3 +176,19 @@ def run_command(main, name):
         print(f"{name}: {error}", file=sys.stderr)
         status = 1
     sys.exit(status)
+
+
+def run_deck(environment, name, text, names):
+    """Run a deck written by the caller in its own folder and return the wrdata vectors `names`."""
+    folder = environment.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with log.open("w") as handle:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or "simulation(s) aborted" in log.read_text(errors="replace"):
+        raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}); see {log}")
+    try:
+        return measure.read_wrdata(folder / f"{name}.txt", names)
+    except measure.MeasurementError as error:
+        raise BenchError(f"{name}: {error}") from error
