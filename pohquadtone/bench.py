@@ -53,6 +53,8 @@ class Run:
     temp: float
     stop_us: float
     saves: list = field(default_factory=lambda: ["out_i", "out_q"])
+    code_step: tuple = None
+    initial: dict = field(default_factory=dict)
 
 
 def code_bits(code):
@@ -61,13 +63,30 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in (2, 1, 0)]
 
 
+def bit_level(code, bit, vdd):
+    return vdd * dict(zip((2, 1, 0), code_bits(code)))[bit]
+
+
+def code_wave(run, bit, ramp, vdd):
+    """PWL points of one fsel bit: the run's code after the ramp, and its second code from the step on."""
+    level = bit_level(run.code, bit, vdd)
+    points = f"0 0 {ramp} {level}"
+    if run.code_step is not None:
+        at_us, code = run.code_step
+        if not RAMP_US < at_us < run.stop_us:
+            raise BenchError(f"code step at {at_us} us lies outside the ramp end and the stop time")
+        points += f" {at_us * 1e-6} {level} {at_us * 1e-6 + 1e-9} {bit_level(code, bit, vdd)}"
+    return points
+
+
 def deck(environment, run):
     """One whole-circuit deck: vdd ramp, bench sources with their impedances, 0.1 pF loads."""
     ramp = RAMP_US * 1e-6
     vdd = run.vdd
     fsel = "\n".join(
-        f"Vfsel{bit} fsel{bit}_drive 0 PWL(0 0 {ramp} {vdd * level} )\nRfsel{bit} fsel{bit}_drive fsel{bit} 1k"
-        for bit, level in zip((2, 1, 0), code_bits(run.code)))
+        f"Vfsel{bit} fsel{bit}_drive 0 PWL({code_wave(run, bit, ramp, vdd)})\nRfsel{bit} fsel{bit}_drive fsel{bit} 1k"
+        for bit in (2, 1, 0))
+    presets = "\n".join(f".ic v({node})={value}" for node, value in run.initial.items())
     wire_loads = f".include {WIRE_LOADS}\nXwl xdut.ib_a xdut.ib_b xdut.ib_c xdut.xcore.z xdut.vctl xdut.vdet xdut.vrep out_i out_q 0 pohquadtone_wl" \
         if environment.wire_loads and WIRE_LOADS.exists() else ""
     names = " ".join(f"v({node})" for node in run.saves)
@@ -90,6 +109,7 @@ Rref ref_drive vref_amp 1k
 {fsel}
 
 Xdut vdd_top 0 vmid vref_amp fsel2 fsel1 fsel0 out_i out_q pohquadtone
+{presets}
 Cload_i out_i 0 0.1p
 Cload_q out_q 0 0.1p
 
