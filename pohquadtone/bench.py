@@ -75,7 +75,7 @@ def code_wave(run, bit, ramp, vdd):
         at_us, code = run.code_step
         if not RAMP_US < at_us < run.stop_us:
             raise BenchError(f"code step at {at_us} us lies outside the ramp end and the stop time")
-        points += f" {at_us * 1e-6} {level} {at_us * 1e-6 + 1e-9} {bit_level(code, bit, vdd)}"
+        points += f" {at_us * 1e-6:.9g} {level} {at_us * 1e-6 + 1e-9:.9g} {bit_level(code, bit, vdd)}"
     return points
 
 

@@ -80,10 +80,37 @@ def test_deck_has_the_bench_conditions(tmp_path):
     assert "Cload_i out_i 0 0.1p" in text and "Cload_q out_q 0 0.1p" in text
     assert ".temp -20.0" in text
     # code 5 drives fsel2 and fsel0 high
-    assert "Vfsel2 fsel2_drive 0 PWL(0 0 1e-06 1.62 )" in text
-    assert "Vfsel1 fsel1_drive 0 PWL(0 0 1e-06 0.0 )" in text
-    assert "Vfsel0 fsel0_drive 0 PWL(0 0 1e-06 1.62 )" in text
+    assert "Vfsel2 fsel2_drive 0 PWL(0 0 1e-06 1.62)" in text
+    assert "Vfsel1 fsel1_drive 0 PWL(0 0 1e-06 0.0)" in text
+    assert "Vfsel0 fsel0_drive 0 PWL(0 0 1e-06 1.62)" in text
     assert "set num_threads=1" in text
+
+
+def test_code_step_switches_each_bit_once(tmp_path):
+    environment = bench.Environment(header=Path("header.spice"), netlist=Path("cells.spice"), folder=tmp_path,
+                                    vdd=1.8, temp=27.0, wire_loads=False)
+    run = bench.Run(name="case", code=3, vdd=1.8, temp=27.0, stop_us=200.0, code_step=(100.0, 4))
+    text = bench.deck(environment, run)
+    # 3 is 011 and 4 is 100, so fsel2 rises and fsel1 and fsel0 fall at 100 us
+    assert "Vfsel2 fsel2_drive 0 PWL(0 0 1e-06 0.0 0.0001 0.0 0.000100001 1.8)" in text
+    assert "Vfsel1 fsel1_drive 0 PWL(0 0 1e-06 1.8 0.0001 1.8 0.000100001 0.0)" in text
+    assert "Vfsel0 fsel0_drive 0 PWL(0 0 1e-06 1.8 0.0001 1.8 0.000100001 0.0)" in text
+
+
+@pytest.mark.parametrize("at_us", [0.5, 250.0])
+def test_code_step_outside_the_run_fails(tmp_path, at_us):
+    environment = bench.Environment(header=Path("header.spice"), netlist=Path("cells.spice"), folder=tmp_path,
+                                    vdd=1.8, temp=27.0, wire_loads=False)
+    run = bench.Run(name="case", code=3, vdd=1.8, temp=27.0, stop_us=200.0, code_step=(at_us, 4))
+    with pytest.raises(bench.BenchError):
+        bench.deck(environment, run)
+
+
+def test_presets_become_initial_conditions(tmp_path):
+    environment = bench.Environment(header=Path("header.spice"), netlist=Path("cells.spice"), folder=tmp_path,
+                                    vdd=1.8, temp=27.0, wire_loads=False)
+    run = bench.Run(name="case", code=3, vdd=1.8, temp=27.0, stop_us=100.0, initial={"xdut.xagc.m": 1.8})
+    assert ".ic v(xdut.xagc.m)=1.8" in bench.deck(environment, run)
 
 
 def test_environment_needs_signoff(monkeypatch):
