@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/pohquadtone.toml
 OSC_RUN := build/signoff/pohquadtone.sim.osc/spec/osc/tt/osc_main
 
-.PHONY: all tables sizing sim blocks test pytest signoff clean
+.PHONY: all tables sizing sim blocks crossings headroom test pytest signoff clean
 
 all: sim
 
@@ -23,6 +23,14 @@ blocks:
 			echo "== $$config $$bench"; signoff sim $$config $$bench --corner tt || exit 1; \
 		done; \
 	done
+
+crossings:
+	@for corner in slow_cold_high_vdd fast_hot_low_vdd ss_passives_low ff_passives_high; do \
+		echo "== $$corner"; signoff sim benches/crossings.toml osc opamp_loop bias_start ag_gm_op --corner $$corner --schematic --samples 0 --out build/crossings/$$corner || exit 1; \
+	done
+
+headroom:
+	signoff sim benches/crossings.toml headroom --corner slow_cold --schematic --out build/headroom
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -55,6 +55,8 @@ class Run:
     saves: list = field(default_factory=lambda: ["out_i", "out_q"])
     code_step: tuple = None
     initial: dict = field(default_factory=dict)
+    probes: list = field(default_factory=list)
+    record_from_us: float = 0.0
 
 
 def code_bits(code):
@@ -89,7 +91,7 @@ def deck(environment, run):
     presets = "\n".join(f".ic v({node})={value}" for node, value in run.initial.items())
     wire_loads = f".include {WIRE_LOADS}\nXwl xdut.ib_a xdut.ib_b xdut.ib_c xdut.xcore.z xdut.vctl xdut.vdet xdut.vrep out_i out_q 0 pohquadtone_wl" \
         if environment.wire_loads and WIRE_LOADS.exists() else ""
-    names = " ".join(f"v({node})" for node in run.saves)
+    names = " ".join([f"v({node})" for node in run.saves] + run.probes)
     return f"""* {run.name}
 .include {environment.header}
 .temp {run.temp}
@@ -117,7 +119,7 @@ Cload_q out_q 0 0.1p
 .control
 set num_threads=1
 save {names} i(Vmeter)
-tran 2n {run.stop_us}u 0 {MAX_STEP_NS}n uic
+tran 2n {run.stop_us}u {run.record_from_us}u {MAX_STEP_NS}n uic
 wrdata {run.name}.txt {names} i(Vmeter)
 .endc
 .end
@@ -136,7 +138,7 @@ def simulate(environment, run):
     text = log.read_text(errors="replace")
     if result.returncode != 0 or "simulation(s) aborted" in text:
         raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}); see {log}")
-    names = run.saves + ["idd"]
+    names = run.saves + run.probes + ["idd"]
     try:
         waves = measure.read_wrdata(folder / f"{run.name}.txt", names)
     except measure.MeasurementError as error:

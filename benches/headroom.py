@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Headroom bench: saturation margin of every MOSFET on settled cycles of the locked circuit"""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from pohquadtone import bench  # noqa: E402
+
+STOP_US = 150.0
+WINDOW_US = 3.0
+MARGIN_MV = 50.0
+OFF_AMPS = 1e-9
+
+# devices meant to leave saturation at lock, by cell: instance pattern and role
+ROLES = {
+    "cap_array": [(r"xm(s|t)\d_\d|xmi[pn]\d", "switch")],
+    "vtoi": [(r"xnpass|xnoff|xinv[pn]", "switch")],
+    "bias_cgm": [(r"xmst|xmi[12][pn]|xmk2?|xms", "start-up and sense")],
+    "ag_gm": [(r"xmb[23][b-d]", "series stack")],
+    "ag_gm2": [(r"xmb[23][b-d]", "series stack")],
+    "agc_error": [(r"xmi6", "series stack"), (r"xmf(7|13)", "dead-zone threshold")],
+}
+
+
+def subcircuits(text):
+    """Subcircuit bodies by name: (ports, instance lines)."""
+    cells, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            name = words[1].lower()
+            cells[name] = []
+        elif keyword == ".ends":
+            name = None
+        elif name and keyword.startswith("x"):
+            cells[name].append(words)
+    return cells
+
+
+def mosfets(cells, cell, path):
+    """Every kit MOSFET below `cell`, as (path, cell, instance, model, W, L)."""
+    found = []
+    for words in cells.get(cell, []):
+        plain = [word for word in words if "=" not in word]
+        model = plain[-1].lower()
+        instance = words[0].lower()
+        if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", model):
+            sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            found.append((f"{path}.{instance}", cell, instance, model, sizes.get("w", "?"), sizes.get("l", "?")))
+        elif model in cells:
+            found += mosfets(cells, model, f"{path}.{instance}")
+    return found
+
+
+def main():
+    environment = bench.Environment.from_signoff()
+    text = environment.netlist.read_text() + "\n" + bench.TOP.read_text()
+    cells = subcircuits(text)
+    devices = mosfets(cells, "pohquadtone", "xdut")
+    if not devices:
+        raise bench.BenchError("no MOSFET found below pohquadtone")
+    print(f"headroom: {len(devices)} MOSFETs; searching the code at 27 C and 1.8 V")
+    code, _ = bench.search_code(environment)
+
+    # record vds, vdsat and id over the last cycles only
+    probes = []
+    for path, _, _, model, _, _ in devices:
+        probes += [f"@m.{path}.m{model}[{quantity}]" for quantity in ("vds", "vdsat", "id")]
+    run = bench.Run(name="headroom", code=code, vdd=environment.vdd, temp=environment.temp, stop_us=STOP_US,
+                    saves=["out_q"], probes=probes, record_from_us=STOP_US - WINDOW_US)
+    print(f"headroom: code {code}; running {STOP_US:g} us and recording the last {WINDOW_US:g} us")
+    waves = bench.simulate(environment, run)
+
+    # worst margin of each device over the window
+    rows = []
+    for path, cell, instance, model, width, length in devices:
+        vds = np.abs(waves[f"@m.{path}.m{model}[vds]"].value)
+        vdsat = np.abs(waves[f"@m.{path}.m{model}[vdsat]"].value)
+        current = np.abs(waves[f"@m.{path}.m{model}[id]"].value)
+        margin = 1e3 * (vds - vdsat)
+        worst = int(np.argmin(margin))
+        roles = [role for pattern, role in ROLES.get(cell, []) if re.fullmatch(pattern, instance)]
+        if roles:
+            role = roles[0]
+        elif current.max() < OFF_AMPS:
+            role = "off"
+        else:
+            role = "analog"
+        rows.append((margin[worst], path, model.replace("sky130_fd_pr__", ""), width, length,
+                     1e3 * vds[worst], 1e3 * vdsat[worst], 1e6 * current.mean(), role))
+    rows.sort()
+    table = environment.folder / "headroom.csv"
+    with table.open("w") as handle:
+        handle.write("margin_mv,device,model,w_um,l_um,vds_mv,vdsat_mv,id_ua,role\n")
+        for row in rows:
+            handle.write(",".join(f"{item:.4g}" if isinstance(item, float) else str(item) for item in row) + "\n")
+    print(f"{'margin mV':>9} {'device':44} {'model':12} {'W':>5} {'L':>5} {'VDS':>6} {'VDSAT':>6} {'ID uA':>7} role")
+    for row in rows:
+        print(f"{row[0]:9.1f} {row[1]:44} {row[2]:12} {row[3]:>5} {row[4]:>5} {row[5]:6.0f} {row[6]:6.0f} {row[7]:7.3f} {row[8]}")
+    analog = [row for row in rows if row[8] == "analog"]
+    bench.print_figures({"worst_margin_mv": float(analog[0][0]), "devices_short": sum(row[0] < MARGIN_MV for row in analog),
+                         "devices": len(rows), "code": code})
+    return 0
+
+
+if __name__ == "__main__":
+    bench.run_command(main, "headroom")
