@@ -4,7 +4,9 @@
 import math
 
 DENSITY = 2e-15
-UNIT_SIDE = 21.2
+UNIT_SIDE = 20.0
+# fringe and wiring on each top node of the drawn array, from its extraction
+PARASITIC = 0.95e-12
 FIXED_UNITS = 8
 SWITCHED_UNITS = 7
 FREQ = 1e6
@@ -18,7 +20,8 @@ def main():
     print(f"  unit {UNIT_SIDE} x {UNIT_SIDE} um gives {unit * 1e12:.3f} pF")
     for code in range(8):
         units = FIXED_UNITS + code
-        print(f"  code {code}: {units} units, {units * unit * 1e12:.2f} pF")
+        print(f"  code {code}: {units} units, {units * unit * 1e12:.2f} pF drawn, "
+              f"{(units * unit + PARASITIC) * 1e12:.2f} pF with the extracted parasitic")
     omega = 2 * math.pi * FREQ
     print("switch resistance implied by the bench loss at tt")
     for code, loss in LOSS_MDEG.items():
