@@ -40,6 +40,7 @@ def main():
     figures["idd_ua"] = 1e6 * window_mean(waves["idd"], first, last)
     figures["code"] = code
     figures["q_offset_mv"] = 1e3 * (window_mean(q, first, last) - window_mean(vmid, first, last))
+    figures["i_offset_mv"] = 1e3 * (window_mean(waves["out_i"], first, last) - window_mean(vmid, first, last))
     excursion = q.value - vmid.value
     figures["q_peak_max_mv"] = 1e3 * float(excursion.max())
     figures["vctl_max_v"] = float(vctl.value.max())

@@ -1,11 +1,15 @@
 * constant-gm bias
-.subckt bias_cgm ib_a ib_b ib_lo ib_det ib_amp bias_ok vdd vss
+.subckt bias_cgm ib_a ib_b ib_lo ib_det ib_amp ib_servo bias_ok vdd vss
 
 * core diode, gm/ID 4.5 keeps the core in strong inversion for a current rising near 4000 ppm/K
 * L is 1.3 times the table value to make up for the body effect on M2
-XM1 ng ng vss vss sky130_fd_pr__nfet_01v8 W=1 L=5.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1 m1d ng vss vss sky130_fd_pr__nfet_01v8 W=1 L=5.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* diode cascode, the same density as M2C so M1 and M2 sit at about the same VDS
+XM1C ng ng m1d vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 * eight diode fingers at twice the current
-XM2 pg ng nr vss sky130_fd_pr__nfet_01v8 W=8 L=5.2 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XM2 m2d ng nr vss sky130_fd_pr__nfet_01v8 W=8 L=5.2 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+* cascode on ng holds the VDS of M2 while vdd moves, which left alone gave a third of the 4.3%
+XM2C pg ng m2d vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * R_B, four shared units in series
 XR1 nr r1 vss sky130_fd_pr__res_high_po W=1.41 L=22
@@ -13,16 +17,30 @@ XR2 r1 r2 vss sky130_fd_pr__res_high_po W=1.41 L=22
 XR3 r2 r3 vss sky130_fd_pr__res_high_po W=1.41 L=22
 XR4 r3 vss vss sky130_fd_pr__res_high_po W=1.41 L=22
 
-* pMOS mirror, one unit is four 4 um fingers at 5 uA
-XM3 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XM4 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* pMOS mirror, one unit is four 4 um fingers at 5 uA, each with an L=1 cascode
+XM3 a3 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XM3C pg vcp a3 vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XM4 a4 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM4C ng vcp a4 vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* cascode gate, a long diode on a half copy of M1, sets about 0.4 V across the mirror devices
+XMCN vcp ng vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=5.2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * outputs, ib_a is a 1:1 copy of the reference branch
-XMA ib_a pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XMB ib_b pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XMLO ib_lo pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMDET ib_det pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMAMP ib_amp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMA aa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMAC ib_a vcp aa vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMB ab pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMBC ib_b vcp ab vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMLO alo pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMLOC ib_lo vcp alo vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMDET adet pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMDETC ib_det vcp adet vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMAMP aamp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMAMPC ib_amp vcp aamp vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* q_servo takes a quarter finger, about 0.3 uA
+XMSRV asrv pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSRVC ib_servo vcp asrv vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * level sense, one unit against a weak sink
 XMS sense pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74

@@ -9,10 +9,10 @@ Cib_a ib_a vss 15f
 Cib_b ib_b vss 15f
 Cib_c ib_c vss 15f
 
-* core nodes inside the drawn block
+* core nodes inside the drawn block, out_i and out_q also run to q_servo
 Cz z vss 10f
-Cw out_i vss 10f
-Cx out_q vss 20f
+Cw out_i vss 15f
+Cx out_q vss 25f
 
 * amplitude loop, out_q also runs to the detector
 Cvctl vctl vss 10f

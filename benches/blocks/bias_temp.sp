@@ -4,7 +4,7 @@ bias_cgm reference current over temperature
 Vsupply vramp 0 pwl(0 0 1u {vdd})
 Rsupply vramp vdd 1
 
-Xbias ib_a ib_b ib_lo ib_det ib_amp bias_ok vdd 0 bias_cgm
+Xbias ib_a ib_b ib_lo ib_det ib_amp ib_servo bias_ok vdd 0 bias_cgm
 
 * receiving diodes, ib_a read through a 0 V source
 Vsense ib_a load_a 0
@@ -13,6 +13,7 @@ XLB ib_b ib_b 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XLLO ib_lo ib_lo 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLDET ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLAMP ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLSRV ib_servo ib_servo 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
 set num_threads=1
