@@ -13,6 +13,10 @@ TOP = ROOT / "cells" / "pohquadtone.spice"
 WIRE_LOADS = ROOT / "cells" / "pohquadtone_wl.spice"
 TYPICAL_CODE = 3
 TARGET_MHZ = 1.0
+# held-code drift about the search point at tt over -20 to 85 C and 1.62 to 1.98 V (trim bench)
+# The search aims below or above 1.00 MHz by the window's mean, so the held window is centred.
+HELD_DRIFT_LOW = -0.030
+HELD_DRIFT_HIGH = 0.016
 SEARCH_TEMP = 27.0
 SEARCH_VDD = 1.8
 SEARCH_STOP_US = 30.0
@@ -133,8 +137,14 @@ def short_frequency(environment, code, vdd, temp, name):
         raise BenchError(f"{name}: no oscillation to measure ({error})") from error
 
 
+def search_target_mhz():
+    """Frequency at the search point that puts the middle of the held drift window on TARGET_MHZ."""
+    return TARGET_MHZ / (1 + (HELD_DRIFT_LOW + HELD_DRIFT_HIGH) / 2)
+
+
 def search_code(environment, report=print):
-    """Choose the code nearest 1.00 MHz at 27 C and 1.8 V; returns (code, frequencies by code)."""
+    """Choose the code whose held window is centred on 1.00 MHz; returns (code, frequencies by code in MHz)."""
+    target = search_target_mhz()
     measured = {}
 
     def measure_code(code):
@@ -145,20 +155,20 @@ def search_code(environment, report=print):
 
     # predict from the typical code, since f follows 1/C and C = (8 + code) units
     typical = measure_code(TYPICAL_CODE) / 1e6
-    guess = min(7, max(0, round((8 + TYPICAL_CODE) * typical / TARGET_MHZ - 8)))
+    guess = min(7, max(0, round((8 + TYPICAL_CODE) * typical / target - 8)))
     measure_code(guess)
 
     # step towards the target until the error changes sign or the code runs out
     while True:
-        best = min(measured, key=lambda code: abs(measured[code] / 1e6 - TARGET_MHZ))
-        step = 1 if measured[best] / 1e6 > TARGET_MHZ else -1
+        best = min(measured, key=lambda code: abs(measured[code] / 1e6 - target))
+        step = 1 if measured[best] / 1e6 > target else -1
         neighbour = best + step
         if not 0 <= neighbour <= 7 or neighbour in measured or len(measured) >= 4:
             break
         measure_code(neighbour)
-        if abs(measured[neighbour] / 1e6 - TARGET_MHZ) >= abs(measured[best] / 1e6 - TARGET_MHZ):
+        if abs(measured[neighbour] / 1e6 - target) >= abs(measured[best] / 1e6 - target):
             break
-    best = min(measured, key=lambda code: abs(measured[code] / 1e6 - TARGET_MHZ))
+    best = min(measured, key=lambda code: abs(measured[code] / 1e6 - target))
     return best, {code: value / 1e6 for code, value in measured.items()}
 
 

@@ -30,7 +30,7 @@ def test_search_picks_the_nearest_code(monkeypatch, typical_mhz):
     short_frequency, runs = fake_oscillator(frequencies)
     monkeypatch.setattr(bench, "short_frequency", short_frequency)
     code, measured = bench.search_code(None, report=print)
-    nearest = min(frequencies, key=lambda candidate: abs(frequencies[candidate] - 1.0))
+    nearest = min(frequencies, key=lambda candidate: abs(frequencies[candidate] - bench.search_target_mhz()))
     assert code == nearest
     assert len(runs) <= 4
     assert set(measured) == set(runs)
@@ -44,6 +44,23 @@ def test_search_corrects_a_wrong_prediction(monkeypatch):
     code, _ = bench.search_code(None, report=print)
     assert code == 4
     assert runs[0] == bench.TYPICAL_CODE
+
+
+@pytest.mark.parametrize("typical_mhz, low, high, expected", [
+    (0.96, -0.02, 0.02, 3), (0.96, -0.037, 0.016, 2), (1.04, -0.02, 0.02, 3), (1.04, -0.01, 0.05, 4)])
+def test_search_centres_the_held_window(monkeypatch, typical_mhz, low, high, expected):
+    monkeypatch.setattr(bench, "HELD_DRIFT_LOW", low)
+    monkeypatch.setattr(bench, "HELD_DRIFT_HIGH", high)
+    short_frequency, _ = fake_oscillator(ideal(typical_mhz))
+    monkeypatch.setattr(bench, "short_frequency", short_frequency)
+    code, measured = bench.search_code(None, report=print)
+    assert code == expected
+
+    # the chosen window's centre lies nearest 1.00 MHz among the codes measured
+    def centre(candidate):
+        return measured[candidate] * (1 + (low + high) / 2)
+
+    assert all(abs(centre(code) - 1.0) <= abs(centre(other) - 1.0) for other in measured)
 
 
 def test_search_failure_propagates(monkeypatch):
