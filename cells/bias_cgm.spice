@@ -25,7 +25,7 @@ XM4C ng vcp a4 vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=
 
 * cascode gate, a long diode on a half copy of M1, sets about 0.4 V across the mirror devices
 XMCN vcp ng vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=5.2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMCP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * outputs, ib_a is a 1:1 copy of the reference branch
 XMA aa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
