@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gmid import at_gm_id, at_vgs  # noqa: E402
+from gmid import at_gm_id, at_vgs, lengths  # noqa: E402
 
 # resistor unit and its temperature coefficient
 R_UNIT = 5345.0
@@ -27,6 +27,13 @@ P_GM_ID = 8.0
 P_FINGER = 4.0
 
 OUTPUTS = {"ib_a": 2, "ib_b": 2, "ib_lo": 1, "ib_det": 1, "ib_amp": 1}
+SERVO_WIDTH = 1.0
+
+# cascodes: p devices at L=1 with the unit's width, the gate diode on a half copy of M1,
+# and n cascodes on ng with M1C at the density of M2C
+CASCODE_L = 1.0
+GATE_DIODE = (2.0, 8.0, I_DIODE / 2)
+N_CASCODE = (16.0, 2.0, I_REF)
 PIN_HIGH = 1.0
 VDD_SLOW = 1.62
 
@@ -48,6 +55,21 @@ def solve_core(corner):
     diode = at_vgs("nfet_01v8", L_CORE, vgs, corner)
     wide = at_vgs("nfet_01v8", L_CORE, vgs - drop, corner)
     return vgs, drop, diode, wide
+
+
+def vgs_at(device, width, length, current, corner):
+    """|VGS| at a drain current; a length beyond the tables is taken at equal W/L."""
+    swept = lengths(device, corner)
+    table_length = length if length in swept else max(value for value in swept if value <= length)
+    density = current / (width * table_length / length)
+    low, high = 0.05, 1.6
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if at_vgs(device, table_length, middle, corner)["id_per_um"] < density:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high), at_vgs(device, table_length, 0.5 * (low + high), corner)["vdsat"]
 
 
 def device_line(name, device, width, length, fingers, point):
@@ -77,6 +99,10 @@ def main():
     device_line("unit", P_DEVICE, unit_width, L_MIRROR, fingers, unit)
     for name, count in [("M3", 2), ("M4", 1)] + list(OUTPUTS.items()):
         device_line(name, P_DEVICE, unit_width * count, L_MIRROR, fingers * count, unit)
+    device_line("ib_servo", P_DEVICE, SERVO_WIDTH, L_MIRROR, 1, unit)
+    print(f"  ib_servo is a quarter finger, {I_DIODE * SERVO_WIDTH / unit_width * 1e6:.2f} uA for q_servo")
+    print(f"  cascodes: pfet_01v8_lvt L={CASCODE_L} at each device's W; gate diode W={GATE_DIODE[0]} L={GATE_DIODE[1]} "
+          f"at {GATE_DIODE[2] * 1e6:.1f} uA; M2C nfet_01v8_lvt W={N_CASCODE[0]} L={N_CASCODE[1]}, M1C at half its W")
 
     print("  sense, sink, start-up and buffer are set by simulation, not by the tables:")
     print("  XMS unit copy; XMK + XMK2 nfet_01v8 W=0.5 L=20 and L=10 in series, gate at vdd (about 2.3 uA)")
@@ -89,23 +115,31 @@ def main():
     print(f"  reference current = {I_REF * 1e6:.1f} uA, diode gm = {gm_diode * 1e6:.1f} uS, gm*R_B = {gm_diode * R_UNITS * R_UNIT:.2f}")
     print(f"  temperature coefficient (square law) = {coefficient * 1e6:.0f} ppm/K")
 
-    print("\nheadroom at slow_cold, vdd = 1.62 V, pins at 1.0 V")
+    print("\nheadroom at slow_cold with the cascodes, vdd = 1.62 V, pins at 1.0 V")
     # reference current at slow_cold scaled by R high and the square-law drift
     scale = 1 / 1.138 ** 2 * (1 + coefficient * (-47))
     drop_slow = I_REF * scale * R_UNIT * R_UNITS * 1.138 * (1 - R_TC1 * 50)
     p_slow = at_gm_id(P_DEVICE, L_MIRROR, P_GM_ID, "slow_cold")
-    vsg = p_slow["vgs"]
     vgs_diode = at_gm_id("nfet_01v8", L_CORE, diode["gm_id"], "slow_cold")
     vdsat_wide = at_gm_id("nfet_01v8", L_CORE, wide["gm_id"], "slow_cold")["vdsat"]
+    # cascode bias: the gate diode sets vdd minus its VSG, each cascode adds its own VSG back
+    current_slow = I_REF * scale
+    gate_vsg, _ = vgs_at(P_DEVICE, GATE_DIODE[0], GATE_DIODE[1], GATE_DIODE[2] * scale, "slow_cold")
+    cascode_vsg, cascode_vdsat = vgs_at(P_DEVICE, 32.0, CASCODE_L, current_slow, "slow_cold")
+    mirror_vsd = gate_vsg - cascode_vsg
+    n_cascode_vgs, _ = vgs_at("nfet_01v8_lvt", N_CASCODE[0], N_CASCODE[1], current_slow, "slow_cold")
     rows = [
-        ("M4", VDD_SLOW - vgs_diode["vgs"], p_slow["vdsat"]),
-        ("M2", VDD_SLOW - vsg - drop_slow, vdsat_wide),
-        ("outputs", VDD_SLOW - PIN_HIGH, p_slow["vdsat"]),
+        ("M3/M4", mirror_vsd, p_slow["vdsat"]),
+        ("M4C", VDD_SLOW - mirror_vsd - vgs_diode["vgs"], cascode_vdsat),
+        ("M2", vgs_diode["vgs"] - n_cascode_vgs - drop_slow, vdsat_wide),
+        ("outputs", VDD_SLOW - mirror_vsd - PIN_HIGH, cascode_vdsat),
     ]
     print(f"  {'device':<8} {'VDS':>6} {'VDSAT':>6} {'margin':>7}")
     for name, vds, vdsat in rows:
         flag = "ok" if vds >= vdsat + 0.05 else "SHORT"
         print(f"  {name:<8} {vds:6.3f} {vdsat:6.3f} {vds - vdsat:7.3f}  {flag}")
+    print("  bias_vdd measures 0.34 V across M3 and 0.20 V on M2 there; M2 sits near its VDSAT, and at")
+    print("  ff, 85 C and 1.62 V ng rises to 1.2 V and M4C leaves saturation")
     print(f"  (reference current about {I_REF * scale * 1e6:.1f} uA there)")
 
 

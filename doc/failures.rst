@@ -157,3 +157,72 @@ Cause: the same slow detector release and weak proportional path as in the misma
 Fix: the loop rework. Rerun on the present cells, ff with high R and C at 1.98 V locks at 102.1, 99.7
 and 98.0 mVpp at -20, 27 and 85 C (code 0), and ss with low R and C at 85 C and 1.62 V locks at
 88.0 mVpp (code 7, THD of I 0.65 percent).
+
+q_servo offset from its own sense pair
+--------------------------------------
+
+The first q_servo had an uncascoded lvt sense pair on a long p mirror. In the q_servo_loop block bench
+at tt it held out_q 2.3 mV below vmid with no offset applied, and the first whole-circuit run at tt
+showed the same -2.3 mV.
+
+Cause: the pair's drains sat about 0.3 V apart (the mirror diode near vdd minus 0.6 V, vint near vmid),
+and at 40 nA the pair's drain conductance turned that into a current error. The stage gain was only
+about 36 dB.
+
+Fix: a regular-VT pair at L=8 with wide lvt cascodes gated by vmid. The block bench now reads -0.2 mV.
+
+q_servo tone on w
+-----------------
+
+With one integrator pole, about 10 nA of the 1 MHz tone reached w through vint (q_servo_loop, 50 mV
+peak tone), which is 0.3 percent of gmC's signal current. The lag of Q behind I moved by 0.17 degrees
+at tt.
+
+Cause: the loop gain at 1 MHz was only -50 dB, and the sense stage's mirror pole near 0.5 MHz turns part
+of the ripple current into quadrature.
+
+Fix: a 460 kohm, 2.7 pF filter between vint and the output pair (pole near 130 kHz). The ripple fell to
+about 1 nA and the loop gain at 1 MHz to -63 dB, with the crossover at 4.7 kHz.
+
+bias_cgm cascodes out of headroom at ff, 85 C and 1.62 V
+--------------------------------------------------------
+
+Narrow L=1 cascodes with an L=1.3 gate diode were tried so the cascode VSG would track the gate diode.
+In the bias_vdd block bench, ib_a then moved 10.6 percent from 1.62 to 1.98 V at fast_hot, against
+5.4 percent with the wide cascodes and 6.1 percent before the cascodes.
+
+Cause: at ff and 85 C the diode M1 sits at 1.2 V, so only 0.42 V is left for M4 and M4C at 1.62 V, and
+the narrow cascodes left M4C in triode while M3C stayed in saturation.
+
+Fix: the wide cascodes with the W=2 L=8 gate diode were kept. The drop of about 4 percent in ib_a at
+ff, 85 C and 1.62 V was there before the cascodes and still is. It needs a lower M1 VGS, which moves
+the reference's temperature coefficient, so it was left open.
+
+Held-code frequency drift from supply
+-------------------------------------
+
+At tt with code 3 held, f moved 3.5 percent from 1.62 to 1.98 V at 27 C (trim bench), and the held
+window spread from -3.7 to +1.6 percent over -20 to 85 C.
+
+Cause: the shares were measured with qosc_core alone on bench bias currents (small-signal lock point,
+code 3, tt, 27 C).
+
+| cause | span of f, 1.62 to 1.98 V |
+|---|---|
+| bias_cgm reference, +4.2 percent | +1.26 percent |
+| qosc_core, vmid following vdd/2 | +2.25 percent |
+| of which vmid alone (vdd at 1.8 V) | +1.45 percent |
+| of which vdd alone (vmid at 0.9 V) | +0.99 percent |
+| C1 and C2 arrays replaced by ideal capacitors | no change |
+| R1 replaced by an ideal resistor | no change |
+
+The gm of one ag_gm cell at a fixed 10.22 uA bias rises 2.2 percent over the same span, 1.4 percent
+of it from vmid, which reaches the uncascoded tails M3 and M4 through the pair's sources.
+
+Fix: bias_cgm was cascoded (about 0.5 percent over the span at tt, see bias_vdd), which brought the
+whole circuit to 2.6 percent at 27 C and the held window at tt to -2.95 to +1.38 percent. The code search
+now aims at 1.00 MHz divided by one plus the mean of that window. The rest lies in ag_gm, which is not
+changed here because qosc_core is being drawn. In a copy of ag_gm with lvt cascodes (W=40, L=0.5) under
+M3 and M4, gated by a W=0.42 L=4 lvt diode on an ib/8 branch, the core's span fell from 2.25 to 1.00
+percent at tt (vmid share 0.2 percent) and from 2.5 to 1.0 percent at slow_cold. Longer tails (L=8)
+gave only 2.0 percent in gm against 2.2.

@@ -15,8 +15,8 @@ TYPICAL_CODE = 3
 TARGET_MHZ = 1.0
 # held-code drift about the search point at tt over -20 to 85 C and 1.62 to 1.98 V (trim bench)
 # The search aims below or above 1.00 MHz by the window's mean, so the held window is centred.
-HELD_DRIFT_LOW = -0.030
-HELD_DRIFT_HIGH = 0.016
+HELD_DRIFT_LOW = -0.029
+HELD_DRIFT_HIGH = 0.014
 SEARCH_TEMP = 27.0
 SEARCH_VDD = 1.8
 SEARCH_STOP_US = 30.0
