@@ -207,14 +207,16 @@ window spread from -3.7 to +1.6 percent over -20 to 85 C.
 Cause: the shares were measured with qosc_core alone on bench bias currents (small-signal lock point,
 code 3, tt, 27 C).
 
-| cause | span of f, 1.62 to 1.98 V |
-|---|---|
-| bias_cgm reference, +4.2 percent | +1.26 percent |
-| qosc_core, vmid following vdd/2 | +2.25 percent |
-| of which vmid alone (vdd at 1.8 V) | +1.45 percent |
-| of which vdd alone (vmid at 0.9 V) | +0.99 percent |
-| C1 and C2 arrays replaced by ideal capacitors | no change |
-| R1 replaced by an ideal resistor | no change |
+====================================================  ==========================
+cause                                                 span of f, 1.62 to 1.98 V
+====================================================  ==========================
+bias_cgm reference, +4.2 percent                      +1.26 percent
+qosc_core, vmid following vdd/2                       +2.25 percent
+of which vmid alone (vdd at 1.8 V)                    +1.45 percent
+of which vdd alone (vmid at 0.9 V)                    +0.99 percent
+C1 and C2 arrays replaced by ideal capacitors         no change
+R1 replaced by an ideal resistor                      no change
+====================================================  ==========================
 
 The gm of one ag_gm cell at a fixed 10.22 uA bias rises 2.2 percent over the same span, 1.4 percent
 of it from vmid, which reaches the uncascoded tails M3 and M4 through the pair's sources.
