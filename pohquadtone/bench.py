@@ -53,6 +53,9 @@ class Run:
     temp: float
     stop_us: float
     saves: list = field(default_factory=lambda: ["out_i", "out_q"])
+    step_us: float = None
+    step_mv: float = 0.0
+    edge_ns: float = 100.0
 
 
 def code_bits(code):
@@ -71,6 +74,12 @@ def deck(environment, run):
     wire_loads = f".include {WIRE_LOADS}\nXwl xdut.ib_a xdut.ib_b xdut.ib_c xdut.xcore.z xdut.vctl xdut.vdet xdut.vrep out_i out_q 0 pohquadtone_wl" \
         if environment.wire_loads and WIRE_LOADS.exists() else ""
     names = " ".join(f"v({node})" for node in run.saves)
+    reference = f"PWL(0 0 {ramp} {vdd / 2 + 0.05})"
+    if run.step_us is not None:
+        if not RAMP_US < run.step_us < run.stop_us:
+            raise BenchError(f"reference step at {run.step_us} us lies outside the ramp end and the stop time")
+        step, edge = run.step_us * 1e-6, run.edge_ns * 1e-9
+        reference = f"PWL(0 0 {ramp} {vdd / 2 + 0.05} {step} {vdd / 2 + 0.05} {step + edge} {vdd / 2 + 0.05 + run.step_mv * 1e-3})"
     return f"""* {run.name}
 .include {environment.header}
 .temp {run.temp}
@@ -85,7 +94,7 @@ Rsupply supply vdd 1
 Vmeter vdd vdd_top 0
 Vmid_drive mid_drive 0 PWL(0 0 {ramp} {vdd / 2})
 Rmid mid_drive vmid 100
-Vref_drive ref_drive 0 PWL(0 0 {ramp} {vdd / 2 + 0.05})
+Vref_drive ref_drive 0 {reference}
 Rref ref_drive vref_amp 1k
 {fsel}
 

@@ -178,6 +178,38 @@ def envelope_drift(wave, cycles=10, start=0.0):
     return float((window.max() - window.min()) / window.mean())
 
 
+def envelope_step(wave, step_time, initial_cycles=10, final_cycles=10, tolerance=0.10, start=0.0):
+    """Envelope response to a step at `step_time`: initial, final, peak, overshoot and settling.
+
+    Overshoot is the peak after the step beyond the final value, in percent of the change and never
+    negative. Settling runs from the step to the last cycle outside +-tolerance of the change.
+    """
+    ends, swings = envelope(wave, start)
+    before = np.nonzero(ends <= step_time)[0]
+    after = np.nonzero(ends > step_time)[0]
+    if len(before) < initial_cycles:
+        raise MeasurementError(f"{len(before)} cycles before the step, {initial_cycles} needed")
+    if len(after) < final_cycles + 1:
+        raise MeasurementError(f"{len(after)} cycles after the step, {final_cycles + 1} needed")
+    initial = float(swings[before[-initial_cycles:]].mean())
+    final = float(swings[-final_cycles:].mean())
+    change = final - initial
+    if change == 0:
+        raise MeasurementError("the envelope did not move with the step")
+
+    # overshoot is judged in the direction of the change
+    response = swings[after]
+    peak = float(response.max() if change > 0 else response.min())
+    overshoot = max(0.0, 100.0 * (peak - final) / change)
+
+    outside = np.nonzero(np.abs(response - final) > tolerance * abs(change))[0]
+    if len(outside) and outside[-1] == len(response) - 1:
+        raise MeasurementError("the envelope has not settled by the end of the record")
+    settled_at = ends[after[outside[-1] + 1]] if len(outside) else ends[after[0]]
+    return {"initial": initial, "final": final, "peak": peak, "overshoot_pct": overshoot,
+            "settling": float(settled_at - step_time)}
+
+
 def amplitude_ratio_db(first_wave, second_wave, first, last, cycles):
     """Ratio of the fundamentals of two waves, in dB."""
     one = abs(harmonics(first_wave, first, last, cycles, 1)[0])
