@@ -4,6 +4,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pohquadtone import bench, measure  # noqa: E402
@@ -13,6 +15,7 @@ STOP_US = 180.0
 STEP_MV = 5.0
 EDGE_NS = 100.0
 CYCLES = 10
+SLOPE_CYCLES = 4
 
 
 def main():
@@ -27,11 +30,16 @@ def main():
     q = waves["out_q"]
 
     # lock before the step, then the envelope's answer
-    _, swings = measure.envelope(q)
-    ends = measure.envelope(q)[0]
-    locked = swings[(ends > STEP_US * 1e-6 - CYCLES * 1e-6) & (ends <= STEP_US * 1e-6)]
-    drift_before = float((locked.max() - locked.min()) / locked.mean()) if len(locked) else float("nan")
-    step = measure.envelope_step(q, STEP_US * 1e-6, initial_cycles=CYCLES, final_cycles=CYCLES)
+    ends, swings = measure.envelope(q)
+    step_time = STEP_US * 1e-6
+    locked = swings[ends <= step_time][-CYCLES:]
+    drift_before = float((locked.max() - locked.min()) / locked.mean())
+    step = measure.envelope_step(q, step_time, initial_cycles=CYCLES, final_cycles=CYCLES)
+
+    # crossover from the first slope, since a loop near crossover answers as 1 - exp(-wc*t)
+    early = np.nonzero(ends > step_time)[0][:SLOPE_CYCLES + 1]
+    slope = np.max(np.diff(swings[early]) / np.diff(ends[early]))
+    crossover = slope / (2 * np.pi * (step["final"] - step["initial"]))
     bench.print_figures({
         "overshoot_pct": step["overshoot_pct"],
         "amp_initial_mvpp": 1e3 * step["initial"],
@@ -39,6 +47,7 @@ def main():
         "amp_peak_mvpp": 1e3 * step["peak"],
         "settle_us": 1e6 * step["settling"],
         "drift_before_pct": 100.0 * drift_before,
+        "crossover_khz": crossover / 1e3,
         "code": code,
     })
     return 0

@@ -13,6 +13,15 @@ XR8 n7 b vss sky130_fd_pr__res_high_po W=1.41 L=22
 .ends agc_r8
 
 * bias diode
+.subckt agc_r6 a b vss
+XR1 a n1 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR2 n1 n2 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR3 n2 n3 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR4 n3 n4 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR5 n4 n5 vss sky130_fd_pr__res_high_po W=1.41 L=22
+XR6 n5 b vss sky130_fd_pr__res_high_po W=1.41 L=22
+.ends agc_r6
+
 .subckt agc_bias ib vdd vss
 XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 .ends agc_bias
@@ -52,24 +61,28 @@ XRD2 rd tb vss agc_r8
 * output mirrors
 XME5 ea ea vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XME6 eb eb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* proportional copy at three times the pair current, so Kp near 1.8
-XME7 m ea vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* proportional copy at the pair current, Kp near 0.7
+* The envelope crosses over near P*kd*Kp, so a larger copy puts the crossover above the detector's
+* own pole at slow_cold and the loop rings.
+XME7 m ea vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XME8 nm eb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XME9 nm nm vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XME10 m nm vss vss sky130_fd_pr__nfet_01v8 W=6 L=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XME10 m nm vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * integral pair, its own mirror into s
 * The pair runs in weak inversion, so its offset at vdet stays near one VT mismatch and Ki
-* (about 0.8 uS) comes from the tail current alone. Ki/Kp sets the slow closed-loop pole that
+* (about 0.5 uS) comes from the tail current alone. Ki/Kp sets the slow closed-loop pole that
 * governs the settling after a start-up overshoot.
-XMI1 ia inp ti vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMI2 s inn ti vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMI3 ia ia vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI4 s ia vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI1 ia inp ti vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMI2 s inn ti vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* mirror at 64 um2, because the low-Vt pMOS mismatch reaches vdet almost one for one
+XMI3 ia ia vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMI4 s ia vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* integral tail, about 50 nA from two long devices in series
+* integral tail, about 33 nA from three long devices in series
 XMI5 ti nb t1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI6 t1 nb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI6 t1 nb t2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI7 t2 nb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * fast path, an undegenerated pair whose share beyond 0.8 of its tail drives s and, four times harder, m
 * It stays off near balance, so the small-signal loop is unchanged, and after a start-up overshoot
@@ -83,8 +96,8 @@ XMF5 fb fb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 p
 
 * amplitude high, rectified excess of the inp side sourced into s
 XMF6 fp fa vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* threshold, 1.6 uA
-XMF7 fp nb vss vss sky130_fd_pr__nfet_01v8 W=1.28 L=4 ad=0.371 as=0.371 pd=3.14 ps=3.14
+* threshold, 1.5 uA
+XMF7 fp nb vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMF8 fp fp vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF9 fq fp vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * fq reset
@@ -98,20 +111,30 @@ XMF11B m fq vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.
 
 * amplitude low, rectified excess of the inn side sunk from s
 XMF12 fn fb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* threshold, 1.6 uA
-XMF13 fn nb vss vss sky130_fd_pr__nfet_01v8 W=1.28 L=4 ad=0.371 as=0.371 pd=3.14 ps=3.14
+* threshold, 1.5 uA
+XMF13 fn nb vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMF14 fn fn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF15 s fn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF15B m fn vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 .ends agc_error
 
+* summing-node reference, a replica of the integral mirror diode at its current density
+* The op-amp holds s here rather than at vrep, so a step of vref_amp reaches vctl only through the
+* error and integral pairs, and both mirror devices see the same VDS.
+.subckt agc_ref sref nb vdd vss
+XMR1 sref sref vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=16 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMR2 sref nb r1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR3 r1 nb r2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR4 r2 nb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends agc_ref
+
 .subckt agc_pi out s m vss
 
-* Rz, 16 units
+* Rz, 14 units
 XRZ1 out rz vss agc_r8
-XRZ2 rz m vss agc_r8
+XRZ2 rz m vss agc_r6
 
-* Ci, 7 units
+* Ci, 14 units
 XCI1 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
 XCI2 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
 XCI3 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
@@ -119,6 +142,13 @@ XCI4 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
 XCI5 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
 XCI6 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
 XCI7 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XCI8 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XCI9 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XCI10 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XCI11 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XCI12 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XCI13 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XCI14 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
 
 * ripple capacitor, 1 unit
 XCR1 out s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
@@ -127,6 +157,7 @@ XCR1 out s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
 .subckt agc_amp inp inn vctl ib vdd vss
 Xbias ib vdd vss agc_bias
 Xerror inp inn s m ib vdd vss agc_error
-Xopamp inn s vctl ib vdd vss agc_opamp
+Xref sref ib vdd vss agc_ref
+Xopamp sref s vctl ib vdd vss agc_opamp
 Xpi vctl s m vss agc_pi
 .ends agc_amp

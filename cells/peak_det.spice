@@ -16,16 +16,16 @@ XR8 n7 b vss sky130_fd_pr__res_high_po W=1.41 L=22
 
 * bias diode and unit sinks
 XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-XMT1 tq1 ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XMT2 tq2 ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XMT3 tr1 ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XMT4 tr2 ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT1 tq1 ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMT2 tq2 ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMT3 tr1 ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMT4 tr2 ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMB1 pb ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * pre-gain, Q path
-XMQ1 dq1 in tq1 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMQ2 dq2 vmid tq2 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMQ1 dq1 in tq1 vss sky130_fd_pr__nfet_01v8_lvt W=13 L=2 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
+XMQ2 dq2 vmid tq2 vss sky130_fd_pr__nfet_01v8_lvt W=13 L=2 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 XRQD tq1 tq2 vss sky130_fd_pr__res_high_po W=1.41 L=22
 XRLQ11 vdd lq11 vss peak_det_r8
 XRLQ12 lq11 lq12 vss peak_det_r8
@@ -41,8 +41,8 @@ XRLQ25 lq24 lq25 vss peak_det_r8
 XRLQ26 lq25 dq2 vss peak_det_r8
 
 * pre-gain, reference path
-XMR1 dr1 vref_amp tr1 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR2 dr2 vmid tr2 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR1 dr1 vref_amp tr1 vss sky130_fd_pr__nfet_01v8_lvt W=13 L=2 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
+XMR2 dr2 vmid tr2 vss sky130_fd_pr__nfet_01v8_lvt W=13 L=2 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 XRRD tr1 tr2 vss sky130_fd_pr__res_high_po W=1.41 L=22
 XRLR11 vdd lr11 vss peak_det_r8
 XRLR12 lr11 lr12 vss peak_det_r8
@@ -58,19 +58,17 @@ XRLR25 lr24 lr25 vss peak_det_r8
 XRLR26 lr25 dr2 vss peak_det_r8
 
 * hold followers and replica
-XMH1 vdd dq2 h1 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMH2 vdd dq1 h2 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMH3 vdd dr2 h3 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCH1 h1 vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
-XCH2 h1 vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
-XCH3 h2 vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
-XCH4 h2 vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XMH1 vdd dq2 h1 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMH2 vdd dq1 h2 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMH3 vdd dr2 h3 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XCH1 h1 vss sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3
+XCH2 h2 vss sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3
 
 * droop and replica sinks
 * About 26 nA of droop on each hold lets vdet follow an envelope that falls about 12% per us,
 * and the replica runs at six droop units so the hold level matches it at lock.
-XMB3 nd pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD0 nd nd vss vss sky130_fd_pr__nfet_01v8 W=20 L=8 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMB3 nd pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMD0 nd nd vss vss sky130_fd_pr__nfet_01v8 W=13.2 L=8 nf=4 ad=1.914 as=2.871 pd=15.04 ps=22.56
 XMD1 h1 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD2 h2 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD3 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -79,16 +77,18 @@ XMD5 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.4
 XMD6 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD7 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD8 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD9 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD10 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * level-shift buffers and averaging
 * The averaging string is long and the followers run at 2.5 uA, because a Q offset of 45 mV puts
 * 0.2 V between s1 and s2 and a short string would starve the higher follower.
-XMS1 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2 s2 pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS3 vrep pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMU1 vss h1 s1 s1 sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMU2 vss h2 s2 s2 sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMU3 vss h3 vrep vrep sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS1 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMS2 s2 pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMS3 vrep pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMU1 vss h1 s1 s1 sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMU2 vss h2 s2 s2 sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMU3 vss h3 vrep vrep sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XRA1 s1 ma1 vss peak_det_r8
 XRA2 ma1 ma2 vss peak_det_r8
 XRA3 ma2 ma3 vss peak_det_r8
@@ -98,9 +98,8 @@ XRA6 mb1 mb2 vss peak_det_r8
 XRA7 mb2 mb3 vss peak_det_r8
 XRA8 mb3 vdet vss peak_det_r8
 
-* ripple filter, the string's 86 kohm with 1.8 pF puts a pole near 1 MHz
+* ripple filter, the string's 86 kohm with 0.9 pF puts a pole near 2 MHz
 XCF1 vdet vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
-XCF2 vdet vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
 
 * fast release on the mean of the holds
 * Each hold has its own degenerated pair against the replica hold, and the two pairs sum their

@@ -1,78 +1,128 @@
 #!/usr/bin/env python3
 """Peak detector sizing"""
 
-from gmid import at_gm_id, width_for, at_vgs
+import math
+
+from gmid import at_gm_id, lengths
 
 UNIT_OHM = 5345.0
 LOAD_UNITS = 48
 DEGENERATION_UNITS = 1
 SIDE_CURRENT = 2.5e-6
-RELEASE_TAIL = 1.25e-6
-RELEASE_UNITS = 32
-AVERAGE_UNITS = 32
-BUFFER_CURRENT = 2.5e-6
-Q_OFFSET = 0.045
+BUFFER_CURRENT = 1.25e-6
+DROOP_CURRENT = 39e-9
+REPLICA_UNITS = 8
+HOLD_F = 0.6e-12
+Q_OFFSET = 0.010
+UT = 0.0258
+SLOPE_N = 1.3
 
-# device, L, gm/ID and current of each role
+# vdet - vrep per volt of Q peak, peak_det_sine block bench at tt
+KD = 3.8
+
+# Pelgrom VT coefficients of the kit, mV*um
+AVT = {"nfet_01v8": 3.356, "nfet_01v8_lvt": 5.456, "pfet_01v8": 5.856, "pfet_01v8_lvt": 10.89}
+
+# device, W, L and current of each role
 ROLES = [
-    ("pre-gain pair", "nfet_01v8_lvt", 1.0, 20, SIDE_CURRENT),
-    ("unit sink", "nfet_01v8", 4.0, 9, 1.25e-6),
-    ("pmos source", "pfet_01v8", 2.0, 10, BUFFER_CURRENT),
-    ("buffer", "pfet_01v8_lvt", 1.0, 12, BUFFER_CURRENT),
-    ("release pair", "nfet_01v8_lvt", 1.0, 20, RELEASE_TAIL),
+    ("pre-gain pair", "nfet_01v8_lvt", 13.0, 2.0, SIDE_CURRENT),
+    ("pre-gain tail", "nfet_01v8", 4.0, 8.0, SIDE_CURRENT),
+    ("hold follower", "nfet_01v8_lvt", 8.0, 2.0, DROOP_CURRENT),
+    ("droop sink", "nfet_01v8", 0.42, 8.0, DROOP_CURRENT),
+    ("shift source", "pfet_01v8", 16.0, 4.0, BUFFER_CURRENT),
+    ("level shift", "pfet_01v8_lvt", 32.0, 2.0, BUFFER_CURRENT),
 ]
+
+
+def point(device, width, length, current, corner="tt"):
+    """Operating point at any L, with devices longer than the tables scaled to their longest L."""
+    table_length = min(lengths(device, corner), key=lambda value: abs(value - min(length, 4.0)))
+    density = current / (width * table_length / length)
+    low, high = 2.0, 30.0
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        try:
+            found = at_gm_id(device, table_length, middle, corner)
+        except ValueError:
+            high = middle
+            continue
+        if found["id_per_um"] > density:
+            low = middle
+        else:
+            high = middle
+    return at_gm_id(device, table_length, low, corner)
+
+
+def sigma_vt(device, width, length):
+    return AVT[device] / math.sqrt(width * length)
 
 
 def main():
     print("sizing peak_det at tt")
-    print(f"{'role':16s} {'device':15s} {'W':>6s} {'L':>5s} {'gm/ID':>6s} {'VGS':>6s} {'VDSAT':>6s}")
-    for role, device, length, gm_id, current in ROLES:
-        point = at_gm_id(device, length, gm_id)
-        width = width_for(device, length, gm_id, current)
-        print(f"{role:16s} {device:15s} {width:6.2f} {length:5.2f} {gm_id:6.1f} {point['vgs']:6.3f} {point['vdsat']:6.3f}")
+    print(f"{'role':14s} {'device':14s} {'W':>6s} {'L':>5s} {'gm/ID':>6s} {'VGS':>6s} {'VDSAT':>6s} {'sVT mV':>7s}")
+    points = {}
+    for role, device, width, length, current in ROLES:
+        found = point(device, width, length, current)
+        points[role] = found
+        print(f"{role:14s} {device:14s} {width:6.2f} {length:5.2f} {found['gm_id']:6.1f} {found['vgs']:6.3f} "
+              f"{found['vdsat']:6.3f} {sigma_vt(device, width, length):7.2f}")
 
     # pre-gain from the load and degeneration ratio
-    gm = 20 * SIDE_CURRENT
+    gm = points["pre-gain pair"]["gm_id"] * SIDE_CURRENT
     load = LOAD_UNITS * UNIT_OHM
     gain = load / (DEGENERATION_UNITS * UNIT_OHM + 2 / gm)
     print(f"pre-gain per side {gain:.2f} (load {load / 1e3:.0f} kohm, drop {load * SIDE_CURRENT:.2f} V)")
 
-    # release pairs stay linear across the hold split that a Q offset causes
-    release_range = RELEASE_TAIL * (RELEASE_UNITS * UNIT_OHM + 2 / (20 * RELEASE_TAIL))
-    split = gain * Q_OFFSET + gain * 0.05
-    print(f"release pair linear to {release_range * 1e3:.0f} mV, hold split at {Q_OFFSET * 1e3:.0f} mV offset {split * 1e3:.0f} mV")
+    # hold time constant and droop ripple
+    tau = HOLD_F * SLOPE_N * UT / DROOP_CURRENT
+    ripple = DROOP_CURRENT * 1e-6 / HOLD_F
+    print(f"hold small-signal time constant {tau * 1e6:.2f} us, droop {ripple * 1e3:.0f} mV a cycle")
 
-    # averaging string against the buffer current
-    leak = 2 * gain * Q_OFFSET / (2 * AVERAGE_UNITS * UNIT_OHM)
-    print(f"averaging string carries {leak * 1e6:.2f} uA of the {BUFFER_CURRENT * 1e6:.1f} uA buffer current")
+    # averaging string current with Q offset
+    split = 2 * gain * Q_OFFSET
+    print(f"Q offset {Q_OFFSET * 1e3:.0f} mV splits s1 and s2 by {split * 1e3:.0f} mV, "
+          f"{split / (2 * 32 * UNIT_OHM) * 1e6:.2f} uA of the {BUFFER_CURRENT * 1e6:.2f} uA shift current")
 
-    # headroom at slow_cold with the Q peak at the pre-gain output
-    print("headroom at slow_cold, 1.62 V, signal at its peak")
-    vdd, vmid, swing = 1.62, 0.81, gain * 0.05
-    pair = at_gm_id("nfet_01v8_lvt", 1.0, 20, "slow_cold")
-    follower = at_gm_id("nfet_01v8_lvt", 1.0, 24, "slow_cold")
-    buffer = at_gm_id("pfet_01v8_lvt", 1.0, 12, "slow_cold")
-    sink = at_gm_id("nfet_01v8", 4.0, 9, "slow_cold")
-    source = at_gm_id("pfet_01v8", 2.0, 10, "slow_cold")
-    tail = vmid - pair["vgs"]
-    low = vdd - load * SIDE_CURRENT - swing
-    high = vdd - load * SIDE_CURRENT + swing
-    hold = high - follower["vgs"] - 0.08
-    vdet = hold + buffer["vgs"]
-    release_tail = hold - gain * Q_OFFSET - pair["vgs"]
-    rows = [
-        ("tail sink", tail, sink["vdsat"]),
-        ("pre-gain pair", low - tail, pair["vdsat"]),
-        ("hold follower", vdd - hold, follower["vdsat"]),
-        ("buffer source", vdd - vdet, source["vdsat"]),
-        ("buffer", vdet, buffer["vdsat"]),
-        ("buffer source, offset", vdd - vdet - gain * Q_OFFSET, source["vdsat"]),
-        ("release tail, offset", release_tail, sink["vdsat"]),
+    # amplitude mismatch budget, each term as sigma of the Q peak
+    print("amplitude mismatch budget, sigma referred to the Q peak")
+    tail = points["pre-gain tail"]
+    shift = points["level shift"]
+    source = points["shift source"]
+    droop = points["droop sink"]
+    holds = math.sqrt(0.5 + 1.0)
+    terms = [
+        # the reference pair adds one for one to the 50 mV reference
+        ("reference pair MR1/MR2", math.sqrt(2) * sigma_vt("nfet_01v8_lvt", 13, 2)),
+        # the Q pair's own offset cancels in the averaged peaks
+        ("Q pair MQ1/MQ2", 0.0),
+        # mean of the Q tails against mean of the reference tails, as a load drop
+        ("tails MT1 to MT4", load * SIDE_CURRENT * tail["gm_id"] * sigma_vt("nfet_01v8", 4, 8) / gain),
+        ("hold followers MH1 to MH3", holds * sigma_vt("nfet_01v8_lvt", 8, 2) / KD),
+        ("level shifts MU1 to MU3", holds * sigma_vt("pfet_01v8_lvt", 32, 2) / KD),
+        ("shift sources MS1 to MS3",
+         holds * sigma_vt("pfet_01v8", 16, 4) * source["gm_id"] / shift["gm_id"] / KD),
+        ("droop sinks MD1 to MD10",
+         math.sqrt(0.5 + 1 / REPLICA_UNITS) * SLOPE_N * UT * 1e3 * droop["gm_id"] * 1e-3
+         * sigma_vt("nfet_01v8", 0.42, 8) / KD),
     ]
-    for name, vds, vdsat in rows:
-        verdict = "ok" if vds >= vdsat + 0.05 else "SHORT"
-        print(f"  {name:14s} VDS {vds:5.2f}  VDSAT {vdsat:5.3f}  {verdict}")
-    print(f"vdet near {vdet:.2f} V at slow_cold")
+    # agc_amp integral pair and mirror, at vdet
+    pair = point("nfet_01v8", 8, 8, 16e-9)
+    mirror = point("pfet_01v8_lvt", 4, 16, 16e-9)
+    terms += [
+        ("agc_amp MI1/MI2", math.sqrt(2) * sigma_vt("nfet_01v8", 8, 8) / KD),
+        ("agc_amp MI3/MI4", math.sqrt(2) * sigma_vt("pfet_01v8_lvt", 4, 16) * mirror["gm_id"] / pair["gm_id"] / KD),
+    ]
+    for name, value in terms:
+        print(f"  {name:26s} {value:5.2f} mV peak  {2 * value:5.2f} mVpp")
+    total = math.sqrt(sum(value ** 2 for _, value in terms))
+    print(f"  {'sum':26s} {total:5.2f} mV peak  {2 * total:5.2f} mVpp (at most 5 mVpp)")
+
+    # Q input load, which adds to C2
+    cox = 8.4e-3
+    area = 13 * 2
+    bootstrap = 1 / (1 + gm * DEGENERATION_UNITS * UNIT_OHM / 2)
+    cin = area * cox * (0.5 * bootstrap + 0.25) * 1e-12
+    print(f"Q pair gate adds about {cin * 1e15:.0f} fF to out_q (peak_det_cin block bench measures it)")
 
 
 if __name__ == "__main__":
