@@ -3,96 +3,122 @@
 
 import math
 
-from gmid import at_gm_id, width_for
+from gmid import at_gm_id, lengths
 
 UNIT_OHM = 5345.0
-MIM_UNIT_F = 0.91e-12
+MIM_UNIT_F = 0.9e-12
+UT = 0.0258
 
-# amplitude loop
-W0 = 2 * math.pi * 1e6
-GMC_SHARE = 0.5
-KV_PER_I = 2.0
-KD = 3.37
-AMPLITUDE = 0.05
-CROSSOVER_HZ = 25e3
+# PI network
+RZ_UNITS = 14
+CI_UNITS = 14
+COPY_RATIO = 1
 
-# error stage, measured on its own, and its copy ratio into m
-ERROR_GM = 3.8e-6
-COPY_RATIO = 3
+# error pair transconductance into m, agc_amp_step block bench (13 mV of vctl for 20 mV at tt, Rz 16 units)
+ERROR_GM = 0.65 / (16 * UNIT_OHM)
 
-# output stage current, above what m can push through Rz
-OUTPUT_CURRENT = 10e-6
+# integral pair in weak inversion, each side half the tail
+INTEGRAL_TAIL = 33e-9
 
-# integral pair in weak inversion, Ki = (I_tail/2)*gm/ID
-INTEGRAL_TAIL = 50e-9
-INTEGRAL_GM_ID = 30
+# detector small-signal time constant at tt, from 2 mV steps of a 50 mV sine into peak_det
+DETECTOR_TAU = 0.8e-6
+RIPPLE_POLE = 1 / (32 * UNIT_OHM / 2 * 0.9e-12)
+
+# envelope crossover at each corner, vref_step.crossover_khz
+CROSSOVER_KHZ = {"slow_cold": 80.0, "tt": 50.0, "fast_hot": 26.0}
+
+# bias current scale of each corner against tt, bias_start.iref_ua
+BIAS_SCALE = {"slow_cold": 6.9 / 10.2, "tt": 1.0, "fast_hot": 16.8 / 10.2}
+
+# vrep below vdd in the locked circuit, opamp_loop.vrep_below_vdd_v
+VREP_BELOW_VDD = {"slow_cold": 0.293, "tt": 0.548, "fast_hot": 0.908}
+
+AVT = {"nfet_01v8": 3.356, "pfet_01v8_lvt": 10.89}
+KD = 3.8
 
 ROLES = [
-    ("op-amp pair", "nfet_01v8_lvt", 2.0, 18, 0.625e-6),
-    ("op-amp mirror", "pfet_01v8_lvt", 1.0, 12, 0.625e-6),
-    ("output device", "pfet_01v8_lvt", 1.0, 12, OUTPUT_CURRENT),
-    ("output sink", "nfet_01v8", 4.0, 9, OUTPUT_CURRENT),
-    ("error pair", "nfet_01v8_lvt", 1.0, 22, 0.5e-6),
-    ("integral pair", "nfet_01v8", 4.0, 26, INTEGRAL_TAIL / 2),
-    ("integral mirror", "pfet_01v8_lvt", 4.0, 22, INTEGRAL_TAIL / 2),
+    ("op-amp pair", "nfet_01v8_lvt", 2.0, 2.0, 0.625e-6),
+    ("op-amp mirror", "pfet_01v8_lvt", 2.0, 1.0, 0.625e-6),
+    ("output device", "pfet_01v8_lvt", 16.0, 1.0, 10e-6),
+    ("output sink", "nfet_01v8", 8.0, 4.0, 10e-6),
+    ("error pair", "nfet_01v8_lvt", 4.0, 1.0, 0.5e-6),
+    ("integral pair", "nfet_01v8", 8.0, 8.0, INTEGRAL_TAIL / 2),
+    ("integral mirror", "pfet_01v8_lvt", 4.0, 16.0, INTEGRAL_TAIL / 2),
+    ("reference diode", "pfet_01v8_lvt", 8.0, 16.0, INTEGRAL_TAIL),
 ]
+
+
+def point(device, width, length, current, corner="tt"):
+    """Operating point at any L, with devices longer than the tables scaled to their longest L."""
+    table_length = min(lengths(device, corner), key=lambda value: abs(value - min(length, 4.0)))
+    density = current / (width * table_length / length)
+    low, high = 2.0, 30.0
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        try:
+            found = at_gm_id(device, table_length, middle, corner)
+        except ValueError:
+            high = middle
+            continue
+        if found["id_per_um"] > density:
+            low = middle
+        else:
+            high = middle
+    return at_gm_id(device, table_length, low, corner)
 
 
 def main():
     print("sizing agc_amp at tt")
-    print(f"{'role':14s} {'device':15s} {'W':>6s} {'L':>5s} {'gm/ID':>6s} {'VGS':>6s} {'VDSAT':>6s}")
-    for role, device, length, gm_id, current in ROLES:
-        point = at_gm_id(device, length, gm_id)
-        width = width_for(device, length, gm_id, current)
-        print(f"{role:14s} {device:15s} {width:6.2f} {length:5.2f} {gm_id:6.1f} {point['vgs']:6.3f} {point['vdsat']:6.3f}")
+    print(f"{'role':16s} {'device':14s} {'W':>6s} {'L':>5s} {'gm/ID':>6s} {'VGS':>6s} {'VDSAT':>6s}")
+    points = {}
+    for role, device, width, length, current in ROLES:
+        found = point(device, width, length, current)
+        points[role] = found
+        print(f"{role:16s} {device:14s} {width:6.2f} {length:5.2f} {found['gm_id']:6.1f} {found['vgs']:6.3f} "
+              f"{found['vdsat']:6.3f}")
 
-    # PI network from crossover, zero at a third and ripple pole at ten times
-    plant = (W0 / 2) * GMC_SHARE * KV_PER_I * KD * AMPLITUDE
-    crossover = 2 * math.pi * CROSSOVER_HZ
-    proportional = crossover / plant
-    integral = proportional * crossover / 3
-    rz = proportional / (ERROR_GM * COPY_RATIO)
-    integral_gm = INTEGRAL_TAIL / 2 * INTEGRAL_GM_ID
-    ci = integral_gm / integral
-    print(f"integral pair Ki {integral_gm * 1e6:.2f} uS from a {INTEGRAL_TAIL * 1e9:.0f} nA tail")
-    cr = 1 / (10 * crossover * rz)
-    print(f"plant {plant:.3g} 1/s, proportional gain {proportional:.3f}, integral gain {integral:.3g} 1/s")
-    print(f"Rz {rz / 1e3:.0f} kohm ({rz / UNIT_OHM:.1f} units), Ci {ci * 1e12:.2f} pF ({ci / MIM_UNIT_F:.1f} units)")
+    # PI gains from the drawn network
+    rz = RZ_UNITS * UNIT_OHM
+    ci = CI_UNITS * MIM_UNIT_F
+    proportional = COPY_RATIO * ERROR_GM * rz
+    integral_gm = INTEGRAL_TAIL / 2 * points["integral pair"]["gm_id"]
+    integral = integral_gm / ci
+    zero = integral / proportional
+    print(f"Kp {proportional:.2f}, Ki {integral:.3g} 1/s from {integral_gm * 1e9:.0f} nS into {ci * 1e12:.1f} pF, "
+          f"PI zero {zero / (2 * math.pi) / 1e3:.1f} kHz")
 
-    # zero with the drawn network, 16 units of Rz and 7 of Ci
-    drawn_integral = integral_gm / (7 * MIM_UNIT_F)
-    print(f"drawn Ci of 7 units puts the zero at {drawn_integral / proportional / crossover:.2f} of crossover")
-    print(f"ripple capacitor for a pole at ten times crossover {cr * 1e12:.2f} pF ({cr / MIM_UNIT_F:.1f} units)")
+    # envelope crossover against the PI zero and the detector pole
+    print(f"detector pole {1 / (2 * math.pi * DETECTOR_TAU) / 1e3:.0f} kHz, ripple filter {RIPPLE_POLE / (2 * math.pi) / 1e6:.1f} MHz")
+    for corner, khz in CROSSOVER_KHZ.items():
+        crossover = 2 * math.pi * khz * 1e3
+        lead = math.degrees(math.atan(crossover / zero))
+        print(f"  {corner:10s} crossover {khz:5.1f} kHz, {crossover / zero:4.1f} times the zero, zero lead {lead:4.1f} deg")
 
-    # op-amp compensation
-    gm1 = 18 * 0.625e-6
-    gm2 = 12 * OUTPUT_CURRENT
-    cc = MIM_UNIT_F
-    print(f"op-amp unity gain near {gm1 / (2 * math.pi * cc) / 1e6:.1f} MHz, nulling resistor {1 / gm2 / 1e3:.0f} kohm")
+    # integral pair and mirror offsets at vdet, referred to the Q peak
+    pair = math.sqrt(2) * AVT["nfet_01v8"] / math.sqrt(8 * 8)
+    mirror = (math.sqrt(2) * AVT["pfet_01v8_lvt"] / math.sqrt(4 * 16)
+              * points["integral mirror"]["gm_id"] / points["integral pair"]["gm_id"])
+    print(f"integral pair offset {pair:.2f} mV at vdet ({2 * pair / KD:.2f} mVpp of Q), "
+          f"mirror {mirror:.2f} mV ({2 * mirror / KD:.2f} mVpp of Q)")
 
-    # headroom at slow_cold with vctl at either end of its range
-    print("headroom at slow_cold, 1.62 V, inputs at vdd - 0.4 V")
-    vdd = 1.62
-    pair = at_gm_id("nfet_01v8_lvt", 2.0, 18, "slow_cold")
-    mirror = at_gm_id("pfet_01v8_lvt", 1.0, 12, "slow_cold")
-    sink = at_gm_id("nfet_01v8", 4.0, 9, "slow_cold")
-    output = at_gm_id("pfet_01v8_lvt", 1.0, 12, "slow_cold")
-    # vrep sits only 0.18 V below vdd at slow_cold
-    integral_pair = at_gm_id("nfet_01v8", 4.0, 26, "slow_cold")
-    integral_mirror = at_gm_id("pfet_01v8_lvt", 4.0, 22, "slow_cold")
-    inputs = vdd - 0.4
-    tail = inputs - pair["vgs"]
-    rows = [
-        ("tail sink", tail, sink["vdsat"]),
-        ("input pair", vdd - mirror["vgs"] - tail, pair["vdsat"]),
-        ("output at 0.2 V", 0.2, sink["vdsat"]),
-        ("output at vdd-0.2", 0.2, output["vdsat"]),
-        ("integral pair", vdd - integral_mirror["vgs"] - (vdd - 0.18 - integral_pair["vgs"]), integral_pair["vdsat"]),
-        ("integral output", 0.18, integral_mirror["vdsat"]),
-    ]
-    for name, vds, vdsat in rows:
-        verdict = "ok" if vds >= vdsat + 0.05 else "SHORT"
-        print(f"  {name:18s} VDS {vds:5.2f}  VDSAT {vdsat:5.3f}  {verdict}")
+    # headroom at the locked common mode of each corner
+    print("headroom at the locked common mode, inputs at vrep, summing node at the reference diode")
+    for corner, below in VREP_BELOW_VDD.items():
+        vdd = {"slow_cold": 1.62, "tt": 1.8, "fast_hot": 1.98}[corner]
+        scale = BIAS_SCALE[corner]
+        integral = point("nfet_01v8", 8, 8, scale * INTEGRAL_TAIL / 2, corner)
+        mirror = point("pfet_01v8_lvt", 4, 16, scale * INTEGRAL_TAIL / 2, corner)
+        error = point("nfet_01v8_lvt", 4, 1, scale * 0.5e-6, corner)
+        load = point("pfet_01v8_lvt", 4, 1, scale * 0.5e-6, corner)
+        inputs = vdd - below
+        rows = [
+            ("integral pair", (vdd - mirror["vgs"]) - (inputs - integral["vgs"]), integral["vdsat"]),
+            ("integral output", mirror["vgs"], mirror["vdsat"]),
+            ("error pair", (vdd - load["vgs"]) - (inputs - error["vgs"]), error["vdsat"]),
+        ]
+        for name, vds, vdsat in rows:
+            verdict = "ok" if vds >= vdsat + 0.05 else "SHORT"
+            print(f"  {corner:10s} {name:16s} VDS {vds:5.2f}  VDSAT {vdsat:5.3f}  {verdict}")
 
 
 if __name__ == "__main__":

@@ -56,6 +56,7 @@ class Run:
     step_us: float = None
     step_mv: float = 0.0
     edge_ns: float = 100.0
+    inject_ua: float = 0.0
 
 
 def code_bits(code):
@@ -74,6 +75,7 @@ def deck(environment, run):
     wire_loads = f".include {WIRE_LOADS}\nXwl xdut.ib_a xdut.ib_b xdut.ib_c xdut.xcore.z xdut.vctl xdut.vdet xdut.vrep out_i out_q 0 pohquadtone_wl" \
         if environment.wire_loads and WIRE_LOADS.exists() else ""
     names = " ".join(f"v({node})" for node in run.saves)
+    inject = f"\n* offset current into out_i\nIinject 0 out_i DC {run.inject_ua}u" if run.inject_ua else ""
     reference = f"PWL(0 0 {ramp} {vdd / 2 + 0.05})"
     if run.step_us is not None:
         if not RAMP_US < run.step_us < run.stop_us:
@@ -100,7 +102,7 @@ Rref ref_drive vref_amp 1k
 
 Xdut vdd_top 0 vmid vref_amp fsel2 fsel1 fsel0 out_i out_q pohquadtone
 Cload_i out_i 0 0.1p
-Cload_q out_q 0 0.1p
+Cload_q out_q 0 0.1p{inject}
 
 .options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7
 .control
