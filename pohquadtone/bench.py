@@ -61,6 +61,10 @@ class Run:
     initial: dict = field(default_factory=dict)
     probes: list = field(default_factory=list)
     record_from_us: float = 0.0
+    step_us: float = None
+    step_mv: float = 0.0
+    edge_ns: float = 100.0
+    inject_ua: float = 0.0
 
 
 def code_bits(code):
@@ -96,6 +100,13 @@ def deck(environment, run):
     wire_loads = f".include {WIRE_LOADS}\nXwl xdut.ib_a xdut.ib_b xdut.ib_c xdut.xcore.z xdut.vctl xdut.vdet xdut.vrep out_i out_q 0 pohquadtone_wl" \
         if environment.wire_loads and WIRE_LOADS.exists() else ""
     names = " ".join([f"v({node})" for node in run.saves] + run.probes)
+    inject = f"\n* offset current into out_i\nIinject 0 out_i DC {run.inject_ua}u" if run.inject_ua else ""
+    reference = f"PWL(0 0 {ramp} {vdd / 2 + 0.05})"
+    if run.step_us is not None:
+        if not RAMP_US < run.step_us < run.stop_us:
+            raise BenchError(f"reference step at {run.step_us} us lies outside the ramp end and the stop time")
+        step, edge = run.step_us * 1e-6, run.edge_ns * 1e-9
+        reference = f"PWL(0 0 {ramp} {vdd / 2 + 0.05} {step} {vdd / 2 + 0.05} {step + edge} {vdd / 2 + 0.05 + run.step_mv * 1e-3})"
     return f"""* {run.name}
 .include {environment.header}
 .temp {run.temp}
@@ -110,14 +121,14 @@ Rsupply supply vdd 1
 Vmeter vdd vdd_top 0
 Vmid_drive mid_drive 0 PWL(0 0 {ramp} {vdd / 2})
 Rmid mid_drive vmid 100
-Vref_drive ref_drive 0 PWL(0 0 {ramp} {vdd / 2 + 0.05})
+Vref_drive ref_drive 0 {reference}
 Rref ref_drive vref_amp 1k
 {fsel}
 
 Xdut vdd_top 0 vmid vref_amp fsel2 fsel1 fsel0 out_i out_q pohquadtone
 {presets}
 Cload_i out_i 0 0.1p
-Cload_q out_q 0 0.1p
+Cload_q out_q 0 0.1p{inject}
 
 .options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7
 .control
