@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/pohquadtone.toml
 OSC_RUN := build/signoff/pohquadtone.sim.osc/spec/osc/tt/osc_main
 
-.PHONY: all tables sizing sim blocks test pytest signoff clean
+.PHONY: all tables sizing sim blocks layout test pytest signoff clean
 
 all: sim
 
@@ -23,6 +23,9 @@ blocks:
 			echo "== $$config $$bench"; signoff sim $$config $$bench --corner tt || exit 1; \
 		done; \
 	done
+
+layout:
+	$(PYTHON) layout/qosc_core.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
