@@ -37,8 +37,11 @@ def main():
             view.set_layer_properties(layers, node)
         layers.next()
 
+    # keep the layout's aspect ratio, 900 pixels on the long side
+    box = view.cellview(0).layout().top_cell().dbbox()
+    scale = 900 / max(box.width(), box.height())
     PNG.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(PNG), 1400, 620)
+    view.save_image(str(PNG), round(box.width() * scale), round(box.height() * scale))
     print(f"plot_layout: wrote {PNG.relative_to(ROOT)}, {PNG.stat().st_size // 1024} kB")
 
 

@@ -37,7 +37,7 @@ SIZES = {
 GM_ROWS = [
     ["M5A", "M3:2", "M4:2", "M4:2", "M3:2", "M5B", "MB1"],
     ["dummy:M1:1", "M1:2", "M2:2", "M2:2", "M1:2", "dummy:M1:1"],
-    ["M10", "M10C", "M11", "M11C", "M13", "M13C", "MB4"],
+    ["MB4", "M11C", "M10C", "M13C", "M11", "M10", "M13"],
     ["dummy:R1", "R1", "R2", "R3", "R4", "R5", "R6", "dummy:R1"],
     ["M8A", "M9A", "M12A", "M6", "M7", "M12B", "M9B", "M8B",
      "MB2A", "MB2B", "MB2C", "MB2D", "MB3A", "MB3B", "MB3C", "MB3D"],
@@ -54,6 +54,7 @@ PORTS = ["x", "w", "fsel2", "fsel1", "fsel0", "ib_a", "ib_b", "ib_c", "vmid", "v
 SHARED = set(PORTS) | {"z"}
 SUPPLIES = {"vdd", "vss"}
 RANK = {"x": 0, "vss": 1, "vdd": 2, "z": 85, "vmid": 90, "w": 99}
+QUIET = {"x": 1.0, "z": 1.0, "w": 1.0}
 BODY = {"nfet_01v8": "vss", "nfet_01v8_lvt": "vss", "pfet_01v8": "vdd", "pfet_01v8_lvt": "vdd",
         "res_high_po": "vss"}
 
@@ -82,6 +83,10 @@ def rect(cell, layer, x0, y0, x1, y1):
 
 def net_order(net):
     return (RANK.get(net, 10), net)
+
+
+def clearance(net, normal):
+    return max(normal, QUIET.get(net, 0.0))
 
 
 def track_width(net):
@@ -403,10 +408,12 @@ class Block:
                     seen[net] = seen.get(net, 0) + 1
         spine = sorted((net for net, count in seen.items() if count > 1 or net in SHARED), key=net_order)
         x = -0.6
-        for net in spine:
+        for index, net in enumerate(spine):
             half = column_width(net) / 2
+            if index:
+                x -= clearance(net, COLUMN_SPACE) - COLUMN_SPACE
             self.columns[net] = [snap(x - half), None, None]
-            x -= 2 * half + COLUMN_SPACE
+            x -= 2 * half + clearance(net, COLUMN_SPACE)
         self.left = snap(x)
 
         # stack rows and channels
@@ -421,10 +428,12 @@ class Block:
             nets = sorted({pin.net for _, pin in content}, key=net_order)
             y += CHANNEL_MARGIN
             placed = {}
-            for net in nets:
+            for index, net in enumerate(nets):
                 half = track_width(net) / 2
+                if index:
+                    y += clearance(net, TRACK_SPACE) - TRACK_SPACE
                 placed[net] = snap(y + half)
-                y += 2 * half + TRACK_SPACE
+                y += 2 * half + clearance(net, TRACK_SPACE)
             y += CHANNEL_MARGIN - TRACK_SPACE
             tracks.append((placed, content))
         self.height = snap(y)
@@ -528,7 +537,7 @@ def main():
 
     # transconductors, R1 and the capacitor arrays
     blocks = []
-    for instance, cell_name in (("GMC", "ag_gm"), ("GMA", "ag_gm"), ("GMB", "ag_gm2")):
+    for instance, cell_name in (("GMA", "ag_gm"), ("GMB", "ag_gm2"), ("GMC", "ag_gm")):
         nets = vdga["devices"][instance][0]
         mapping = {port: vdga_nets.get(net, net) for port, net in zip(subckts[cell_name]["ports"], nets)}
         blocks.append(gm_block(instance.lower(), subckts, cell_name, mapping, cells))
@@ -538,27 +547,25 @@ def main():
             kind, width, length, fingers = table_size(name)
             devices[name] = (nets, kind, width, length, fingers)
     remaining = {}
-    blocks.append(Block("r1", [device_row(entries, devices, cells, BODY, remaining) for entries in R1_ROWS]))
+    blocks.insert(0, Block("r1", [device_row(entries, devices, cells, BODY, remaining) for entries in R1_ROWS]))
     check_placed("r1", devices, remaining)
     blocks.append(cap_block(subckts, core, cells))
 
-    # blocks side by side over the shared channel
+    # transconductors and R1 above the shared channel, the capacitor block mirrored below it
     top = gdstk.Cell("qosc_core")
-    library = gdstk.Library("qosc_core", unit=1e-6, precision=1e-9)
-    for device in cells.cells.values():
-        library.add(device)
-    x = 0.0
-    placed = []
     for block in blocks:
         print(f"layout: wiring block {block.name}")
         block.build()
-        library.add(block.cell)
+    lower = blocks[-1]
+    placed = [(lower, snap(-lower.left), True)]
+    x = snap(-lower.left) + 4.0
+    for block in blocks[:-1]:
         origin = snap(x - block.left)
-        top.add(gdstk.Reference(block.cell, (origin, 0.0)))
-        placed.append((block, origin))
+        placed.append((block, origin, False))
         x = origin + block.width + 4.0
     global_channel(top, placed)
-    library.add(top)
+    library = gdstk.Library("qosc_core", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
     OUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(OUT))
     (left, bottom), (right, upper) = top.bounding_box()
@@ -621,25 +628,37 @@ def cap_block(subckts, core, cells):
 
 
 def global_channel(top, placed):
-    nets = sorted({net for block, _ in placed for net in block.columns if net in SHARED}, key=net_order)
+    nets = sorted({net for block, _, _ in placed for net in block.columns if net in SHARED}, key=net_order)
     y = -CHANNEL_MARGIN
     tracks = {}
-    for net in nets:
+    for index, net in enumerate(nets):
         half = track_width(net) / 2
+        if index:
+            y -= clearance(net, TRACK_SPACE) - TRACK_SPACE
         tracks[net] = snap(y - half)
-        y -= 2 * half + TRACK_SPACE
+        y -= 2 * half + clearance(net, TRACK_SPACE)
+    floor = snap(y - CHANNEL_MARGIN + TRACK_SPACE)
+
+    # blocks, and their port columns into the channel
     extent = {}
-    for block, origin in placed:
+    for block, origin, mirrored in placed:
+        base = floor if mirrored else 0.0
+        top.add(gdstk.Reference(block.cell, (origin, base), x_reflection=mirrored))
         for net, (cx, low, high) in block.columns.items():
             if net not in SHARED:
                 continue
             x = origin + cx
             half = column_width(net) / 2
             ty = tracks[net]
-            rect(top, L_M3, x - half, ty - 0.2, x + half, 0.2)
+            if mirrored:
+                rect(top, L_M3, x - half, base - 0.2, x + half, ty + 0.2)
+            else:
+                rect(top, L_M3, x - half, ty - 0.2, x + half, base + 0.2)
             rect(top, L_VIA2, x - 0.1, ty - 0.1, x + 0.1, ty + 0.1)
             low_x, high_x = extent.get(net, (x, x))
             extent[net] = (min(low_x, x), max(high_x, x))
+
+    # tracks, with the port labels at their left ends
     for net, (low, high) in extent.items():
         ty = tracks[net]
         half = track_width(net) / 2
