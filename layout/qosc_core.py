@@ -300,7 +300,7 @@ class CapArray:
         self.half_height = max(box[3] for box in metal3)
         self.gap_x = 2.1 + (CAP_ROWS - 1) * 0.8
         self.pitch_x = snap(2 * self.half_width + self.gap_x)
-        self.pitch_y = snap(2 * self.strip[3] + 4.2)
+        self.pitch_y = snap(2 * self.strip[3] + 5.3)
         self.bottom = 0.0
         shift = self.gap_x + 2.5
         self.centre_x = [snap(shift + self.half_width + c * self.pitch_x) for c in range(CAP_COLUMNS)]
@@ -319,10 +319,10 @@ class CapArray:
         return snap(self.centre_x[column] - self.half_width - 1.4 - row * 0.8)
 
     def gap_y(self, row):
-        base = self.centre_y[row] + self.strip[3] + 0.4
-        z_trace = (snap(base), snap(base + 1.0))
-        shield = (snap(base + 1.4), snap(base + 2.0))
-        x_trace = (snap(base + 2.4), snap(base + 3.4))
+        base = self.centre_y[row] + self.strip[3] + 0.6
+        z_trace = (snap(base), snap(base + 0.6))
+        shield = (snap(base + 1.8), snap(base + 2.3))
+        x_trace = (snap(base + 3.5), snap(base + 4.1))
         return z_trace, x_trace, shield
 
     def draw(self, cell, x, y):
