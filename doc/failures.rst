@@ -157,3 +157,35 @@ Cause: the same slow detector release and weak proportional path as in the misma
 Fix: the loop rework. Rerun on the present cells, ff with high R and C at 1.98 V locks at 102.1, 99.7
 and 98.0 mVpp at -20, 27 and 85 C (code 0), and ss with low R and C at 85 C and 1.62 V locks at
 88.0 mVpp (code 7, THD of I 0.65 percent).
+
+Layout of qosc_core
+-------------------
+
+The entries below were met while drawing the core with layout/qosc_core.py. Capacitances are from
+``signoff extract signoff/qosc_core.toml qosc_core``.
+
+MIM bottom-plate traces too close to a neighbouring unit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first array failed Magic's capm.11 in 40 places, although KLayout's deck passed it. Each unit's
+bottom plate leaves on a met3 trace in the gap to its left, and the trace nearest a unit ran 0.7 um from
+the capm of the unit below its own.
+
+Cause: Magic keeps any met3 that does not surround a MIM at least 1.34 um from its capm.
+
+Fix: the traces start 1.4 um from the plate edge, so the nearest one clears the capm by 1.4 um.
+
+z and x coupled through the top-plate traces
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first extraction, z and x shared 182 fF, and w and x 39 fF. The checkerboard leaves a z trace and
+an x trace side by side in every gap between unit rows, 0.4 um apart over the whole array, and w and x
+ran on neighbouring tracks of the shared channel.
+
+Cause: lateral coupling between long parallel met4 and met2 runs. A coupling capacitor between two nodes
+in quadrature adds a current at 90 degrees to the one that sets the phase, so 1.8 percent of C2 is
+worth about a degree.
+
+Fix: a vmid shield runs between the z and x traces, tied to the dummy units at both ends, and every
+channel and spine orders x, then the supplies, then z, vmid and w, with 1 um around x, z and w. The
+coupling is now 32 fF between z and x and 1.1 fF between w and x.

@@ -35,10 +35,10 @@ SIZES = {
 
 # placement, bottom row first; NAME:K is K fingers of NAME
 GM_ROWS = [
+    ["dummy:R1", "R1", "R2", "R3", "R4", "R5", "R6", "dummy:R1"],
     ["M5A", "M3:2", "M4:2", "M4:2", "M3:2", "M5B", "MB1"],
     ["dummy:M1:1", "M1:2", "M2:2", "M2:2", "M1:2", "dummy:M1:1"],
     ["MB4", "M11C", "M10C", "M13C", "M11", "M10", "M13"],
-    ["dummy:R1", "R1", "R2", "R3", "R4", "R5", "R6", "dummy:R1"],
     ["M8A", "M9A", "M12A", "M6", "M7", "M12B", "M9B", "M8B",
      "MB2A", "MB2B", "MB2C", "MB2D", "MB3A", "MB3B", "MB3C", "MB3D"],
     ["M8CA", "M9CA", "M12CA", "M6C", "M7C", "M12CB", "M9CB", "M8CB"],
@@ -400,13 +400,14 @@ class Block:
             else:
                 sequence.append(("channel", ups + downs))
 
-        # nets that leave their channel go to the spine
+        # send shared nets to the spine, and join other nets that span channels by jumpers
         seen = {}
         for kind, content in sequence:
             if kind == "channel":
                 for net in {pin.net for _, pin in content}:
                     seen[net] = seen.get(net, 0) + 1
-        spine = sorted((net for net, count in seen.items() if count > 1 or net in SHARED), key=net_order)
+        spine = sorted((net for net in seen if net in SHARED), key=net_order)
+        jumped = [net for net, count in seen.items() if count > 1 and net not in SHARED]
         x = -0.6
         for index, net in enumerate(spine):
             half = column_width(net) / 2
@@ -453,7 +454,9 @@ class Block:
                      row_y[group[-1]] + rows[group[-1]].height + 0.2)
                 group = []
 
-        # stubs, tracks and spine vias
+        jumpers = self.place_jumpers(jumped, tracks, offsets, row_y, width)
+
+        # stubs, tracks, and vias to the spine and the jumpers
         for placed, content in tracks:
             extent = {}
             for index, pin in content:
@@ -465,6 +468,10 @@ class Block:
             for net, (low, high) in extent.items():
                 ty = placed[net]
                 half = track_width(net) / 2
+                if net in jumpers:
+                    jx = jumpers[net][0]
+                    low, high = min(low, jx), max(high, jx)
+                    rect(self.cell, L_VIA2, jx - 0.1, ty - 0.1, jx + 0.1, ty + 0.1)
                 if net in self.columns:
                     column = self.columns[net]
                     low = column[0]
@@ -476,10 +483,45 @@ class Block:
                 rect(self.cell, L_M2, low - 0.2, ty - half, high + 0.2, ty + half)
         for net, (cx, low, high) in self.columns.items():
             half = column_width(net) / 2
-            if net in SHARED:
-                low = 0.0
-            rect(self.cell, L_M3, cx - half, low - 0.2, cx + half, high + 0.2)
+            rect(self.cell, L_M3, cx - half, -0.2, cx + half, high + 0.2)
+        for net, (jx, low, high) in jumpers.items():
+            rect(self.cell, L_M3, jx - 0.2, low - 0.2, jx + 0.2, high + 0.2)
         self.width = snap(width)
+
+    def place_jumpers(self, nets, tracks, offsets, row_y, width):
+        # keep clear of the met3 stubs that come down from a MIM array
+        taken = []
+        for placed, content in tracks:
+            for index, pin in content:
+                if pin.layer == 3:
+                    px, py = offsets[index] + pin.x, row_y[index] + pin.y
+                    taken.append((px, min(py, placed[pin.net]), max(py, placed[pin.net])))
+
+        # put each jumper near the middle of its pins, on the first free place
+        spans = {}
+        for placed, content in tracks:
+            for index, pin in content:
+                if pin.net in nets:
+                    xs, ys = spans.setdefault(pin.net, ([], []))
+                    xs.append(offsets[index] + pin.x)
+                    ys.append(placed[pin.net])
+        jumpers = {}
+        for net in sorted(nets, key=lambda net: (min(spans[net][1]) - max(spans[net][1]), net)):
+            xs, ys = spans[net]
+            low, high = min(ys), max(ys)
+            middle = sorted(xs)[len(xs) // 2]
+            for step in range(400):
+                jx = snap(middle + (step + 1) // 2 * 0.8 * (1 if step % 2 else -1))
+                if not 0.5 <= jx <= width - 0.5:
+                    continue
+                if all(abs(jx - tx) >= 0.8 or high + 0.6 < t_low or low - 0.6 > t_high
+                       for tx, t_low, t_high in taken):
+                    break
+            else:
+                sys.exit(f"layout: no room for a jumper of {net} in {self.name}")
+            jumpers[net] = (jx, low, high)
+            taken.append((jx, low, high))
+        return jumpers
 
     def stub(self, px, py, ty, pin):
         if pin.layer == 1:
