@@ -2,7 +2,6 @@
 
 import fnmatch
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +13,7 @@ BUILD = ROOT / "build" / "layout"
 OUT = ROOT / "build" / "gds" / "qosc_core.gds"
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
-# device sizes, as in the schematics (W over all fingers, um)
+# device sizes as in the schematics, W over all fingers in um
 SIZES = {
     "M5A M5B M3 M4": ("nfet_01v8", 20, 2, 4),
     "M1 M2": ("nfet_01v8_lvt", 8, 2, 4),
@@ -33,7 +32,7 @@ SIZES = {
     "MIN?": ("nfet_01v8", 0.42, 0.15, 1),
 }
 
-# placement, bottom row first; NAME:K is K fingers of NAME
+# rows of each block from the bottom, where NAME:K places K fingers of NAME
 GM_ROWS = [
     ["dummy:R1", "R1", "R2", "R3", "R4", "R5", "R6", "dummy:R1"],
     ["M5A", "M3:2", "M4:2", "M4:2", "M3:2", "M5B", "MB1"],
@@ -45,7 +44,7 @@ GM_ROWS = [
 ]
 R1_ROWS = [["dummy:R1A", "R1A", "R1B", "R1C", "dummy:R1A"]]
 
-# unit order in each MIM array, centre of the raster at index 7
+# unit order in each MIM array, with index 7 near the centre
 CAP_ORDER = ["CF0", "CS2_0", "CF1", "CS1_0", "CF2", "CS2_1", "CF3", "CS0_0",
              "CF4", "CS2_2", "CF5", "CS1_1", "CF6", "CS2_3", "CF7"]
 CAP_COLUMNS, CAP_ROWS = 8, 7
@@ -62,8 +61,10 @@ L_NWELL = (64, 20)
 L_M1, L_VIA1, L_M2, L_VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
 L_M3, L_VIA3, L_M4 = (70, 20), (70, 44), (71, 20)
 L_DIFF = (65, 20)
-TEXT = {1: (68, 5), 2: (69, 5), 3: (70, 5), 4: (71, 5)}
+L_LABEL_M2 = (69, 5)
 
+# Devices keep 0.4 um between their guard rings, because abutted rings leave the tap diffusions
+# 0.25 um apart, under the 0.27 um rule.
 GRID = 0.005
 DEVICE_GAP = 0.4
 TRACK_SPACE = 0.2
@@ -97,7 +98,7 @@ def column_width(net):
     return 0.8 if net in SUPPLIES else 0.4
 
 
-# schematic reading
+# read the schematics
 
 def read_subckts(paths):
     subckts = {}
@@ -146,7 +147,7 @@ def check_sizes(subckts):
                 sys.exit(f"layout: {cell}/X{name} is {schematic} in the schematic, {drawn} in the table")
 
 
-# kit device cells
+# draw the kit's device cells
 
 class DeviceCells:
     def __init__(self):
@@ -166,12 +167,14 @@ class DeviceCells:
         BUILD.mkdir(parents=True, exist_ok=True)
         script = []
         for name, (kind, width, length, fingers) in sorted(self.wanted.items()):
+            # Magic has only fixed-width res_high_po generators, so the unit is its 1p41 device.
             if kind == "res_high_po":
                 procedure = "sky130_fd_pr__res_high_po_1p41"
                 settings = {"l": length, "guard": 1, "viagl": 100, "viagr": 100}
             elif kind == "cap_mim_m3_1":
                 procedure = "sky130_fd_pr__cap_mim_m3_1"
                 settings = {"w": width, "l": length}
+            # Gates are contacted at the bottom only, so sources and drains leave upwards.
             else:
                 procedure = f"sky130_fd_pr__{kind}"
                 settings = {"w": width, "l": length, "nf": fingers, "guard": 1, "topc": 0,
@@ -209,7 +212,7 @@ class Pin:
 
 
 def device_pins(cell, kind, nets):
-    """Pins of one kit device cell, in the cell's own coordinates."""
+    # sort the cell's met1 into guard ring, source and drain strips, and gate bars
     metal = boxes(cell, L_M1)
     (left, bottom), (right, top) = cell.bounding_box()
     ring = [box for box in metal if box[0] < left + 0.4 or box[2] > right - 0.4]
@@ -232,7 +235,7 @@ def device_pins(cell, kind, nets):
     return pins
 
 
-# rows of devices
+# place devices in rows
 
 class Row:
     def __init__(self):
@@ -286,7 +289,7 @@ def device_row(entries, devices, cells, body_nets, remaining):
     return row
 
 
-# MIM array, C1 and C2 interleaved unit by unit
+# interleave C1 and C2 unit by unit in one MIM array
 
 class CapArray:
     def __init__(self, unit, units, top_nets):
@@ -301,7 +304,6 @@ class CapArray:
         self.gap_x = 2.1 + (CAP_ROWS - 1) * 0.8
         self.pitch_x = snap(2 * self.half_width + self.gap_x)
         self.pitch_y = snap(2 * self.strip[3] + 5.3)
-        self.bottom = 0.0
         shift = self.gap_x + 2.5
         self.centre_x = [snap(shift + self.half_width + c * self.pitch_x) for c in range(CAP_COLUMNS)]
         self.centre_y = [snap(self.half_height + 0.5 + j * self.pitch_y) for j in range(CAP_ROWS)]
@@ -315,6 +317,8 @@ class CapArray:
         self.pins.append(Pin(self.z_bus, 0.0, "down", top_nets[0], 3))
         self.pins.append(Pin(self.x_bus, 0.0, "down", top_nets[1], 3))
 
+    # Traces keep 1.4 um from the plate edge, because Magic wants 1.34 um between a capm and any
+    # met3 that does not surround it.
     def trace_x(self, column, row):
         return snap(self.centre_x[column] - self.half_width - 1.4 - row * 0.8)
 
@@ -327,14 +331,15 @@ class CapArray:
 
     def draw(self, cell, x, y):
         plate_x0, plate_y0, plate_x1, plate_y1 = self.plate
-        z_net, x_net = self.top_nets
+        z_net = self.top_nets[0]
         z_reach, x_reach = {}, {}
         for (column, row), (top, bottom) in self.units.items():
             cx, cy = x + self.centre_x[column], y + self.centre_y[row]
             cell.add(gdstk.Reference(self.unit, (snap(cx), snap(cy))))
             trace = x + self.trace_x(column, row)
             rect(cell, L_M3, trace - 0.2, cy - 1.0, cx - self.half_width + 0.5, cy + 1.0)
-            rect(cell, L_M3, trace - 0.2, y + self.bottom, trace + 0.2, cy + 1.0)
+            rect(cell, L_M3, trace - 0.2, y, trace + 0.2, cy + 1.0)
+            # short a dummy's top plate to its bottom-plate contact
             if top == bottom:
                 rect(cell, L_M4, cx + plate_x1 - 0.3, cy - 2.0, cx + self.strip[0] + 0.2, cy + 2.0)
             elif top == z_net:
@@ -346,7 +351,7 @@ class CapArray:
                 rect(cell, L_M4, cx - 3.0, y + low, cx + 3.0, cy + plate_y0 + 0.3)
                 x_reach[row - 1] = min(x_reach.get(row - 1, cx), cx - 3.0)
 
-        # top-plate traces, with a vmid shield from the edge dummies where both share a gap
+        # run the top-plate traces, with a vmid shield from the edge dummies where both share a gap
         for row, reach in z_reach.items():
             low, high = self.gap_y(row)[0]
             rect(cell, L_M4, x + self.z_bus - 1.0, y + low, reach, y + high)
@@ -361,20 +366,20 @@ class CapArray:
             rect(cell, L_M4, left - 3.0, y + low, left + 3.0, y + self.centre_y[row + 1] + plate_y0 + 0.3)
             rect(cell, L_M4, right - 3.0, y + self.centre_y[row] + plate_y1 - 0.3, right + 3.0, y + high)
 
-        # buses down to the channel
+        # bring the buses down to the channel
         for bus, rows, index in ((self.z_bus, z_reach, 0), (self.x_bus, x_reach, 1)):
             bx = x + bus
             top_y = y + self.gap_y(max(rows))[index][1]
-            rect(cell, L_M4, bx - 1.0, y + self.bottom + 0.5, bx + 1.0, top_y)
-            rect(cell, L_M3, bx - 0.5, y + self.bottom + 0.5, bx + 0.5, y + self.bottom + 1.5)
-            rect(cell, L_M3, bx - 0.2, y + self.bottom, bx + 0.2, y + self.bottom + 1.0)
+            rect(cell, L_M4, bx - 1.0, y + 0.5, bx + 1.0, top_y)
+            rect(cell, L_M3, bx - 0.5, y + 0.5, bx + 0.5, y + 1.5)
+            rect(cell, L_M3, bx - 0.2, y, bx + 0.2, y + 1.0)
             for dx in (-0.2, 0.2):
                 for dy in (-0.2, 0.2):
-                    vx, vy = bx + dx, y + self.bottom + 1.0 + dy
+                    vx, vy = bx + dx, y + 1.0 + dy
                     rect(cell, L_VIA3, vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
 
 
-# blocks: rows with channels of tracks between them and a spine of columns on the left
+# wire a block's rows through met2 channels, met3 jumpers and a met3 spine on its left
 
 class Block:
     def __init__(self, name, rows):
@@ -439,7 +444,7 @@ class Block:
             tracks.append((placed, content))
         self.height = snap(y)
 
-        # devices and wells
+        # place devices and wells
         for index, row in enumerate(rows):
             row.draw(self.cell, offsets[index], row_y[index])
         group = []
@@ -456,7 +461,7 @@ class Block:
 
         jumpers = self.place_jumpers(jumped, tracks, offsets, row_y, width)
 
-        # stubs, tracks, and vias to the spine and the jumpers
+        # draw stubs, tracks, and vias to the spine and the jumpers
         for placed, content in tracks:
             extent = {}
             for index, pin in content:
@@ -535,7 +540,7 @@ class Block:
             rect(self.cell, L_VIA2, px - 0.1, ty - 0.1, px + 0.1, ty + 0.1)
 
 
-# netlist of each block
+# map each block's devices to core nets
 
 def block_devices(subckt, mapping, prefix):
     devices = {}
@@ -571,13 +576,13 @@ def main():
     vdga = subckts["vdga"]
     vdga_nets = dict(zip(vdga["ports"], core["VDGA"][0]))
 
-    # every device cell that a row may ask for
+    # list every device cell that a row may ask for
     cells = DeviceCells()
     for name in ("ag_gm", "ag_gm2", "cap_array", "qosc_core"):
         want_cells(subckts[name], subckts, cells)
     cells.generate()
 
-    # transconductors, R1 and the capacitor arrays
+    # build the transconductors, R1 and the capacitor arrays
     blocks = []
     for instance, cell_name in (("GMA", "ag_gm"), ("GMB", "ag_gm2"), ("GMC", "ag_gm")):
         nets = vdga["devices"][instance][0]
@@ -593,7 +598,7 @@ def main():
     check_placed("r1", devices, remaining)
     blocks.append(cap_block(subckts, core, cells))
 
-    # transconductors and R1 above the shared channel, the capacitor block mirrored below it
+    # place the transconductors and R1 above the shared channel, the capacitor block mirrored below it
     top = gdstk.Cell("qosc_core")
     for block in blocks:
         print(f"layout: wiring block {block.name}")
@@ -681,7 +686,7 @@ def global_channel(top, placed):
         y -= 2 * half + clearance(net, TRACK_SPACE)
     floor = snap(y - CHANNEL_MARGIN + TRACK_SPACE)
 
-    # blocks, and their port columns into the channel
+    # place the blocks, and run their port columns into the channel
     extent = {}
     for block, origin, mirrored in placed:
         base = floor if mirrored else 0.0
@@ -700,14 +705,14 @@ def global_channel(top, placed):
             low_x, high_x = extent.get(net, (x, x))
             extent[net] = (min(low_x, x), max(high_x, x))
 
-    # tracks, with the port labels at their left ends
+    # draw the tracks, with the port labels at their left ends
     for net, (low, high) in extent.items():
         ty = tracks[net]
         half = track_width(net) / 2
         x0 = low - 3.0 if net in PORTS else low - 0.2
         rect(top, L_M2, x0, ty - half, high + 0.2, ty + half)
         if net in PORTS:
-            top.add(gdstk.Label(net, (snap(x0 + 0.5), ty), layer=TEXT[2][0], texttype=TEXT[2][1]))
+            top.add(gdstk.Label(net, (snap(x0 + 0.5), ty), layer=L_LABEL_M2[0], texttype=L_LABEL_M2[1]))
     missing = [net for net in PORTS if net not in extent]
     if missing:
         sys.exit(f"layout: ports never reached: {missing}")
