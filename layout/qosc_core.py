@@ -382,9 +382,10 @@ class CapArray:
 # wire a block's rows through met2 channels, met3 jumpers and a met3 spine on its left
 
 class Block:
-    def __init__(self, name, rows):
+    def __init__(self, name, rows, drops=False):
         self.name = name
         self.rows = rows
+        self.drops = drops
         self.cell = gdstk.Cell(name)
         self.columns = {}
 
@@ -411,8 +412,9 @@ class Block:
             if kind == "channel":
                 for net in {pin.net for _, pin in content}:
                     seen[net] = seen.get(net, 0) + 1
-        spine = sorted((net for net in seen if net in SHARED), key=net_order)
-        jumped = [net for net, count in seen.items() if count > 1 and net not in SHARED]
+        spine = sorted((net for net in seen if net in SHARED and (net in SUPPLIES or not self.drops)),
+                       key=net_order)
+        jumped = [net for net, count in seen.items() if net not in spine and (count > 1 or net in SHARED)]
         x = -0.6
         for index, net in enumerate(spine):
             half = column_width(net) / 2
@@ -491,6 +493,8 @@ class Block:
             rect(self.cell, L_M3, cx - half, -0.2, cx + half, high + 0.2)
         for net, (jx, low, high) in jumpers.items():
             rect(self.cell, L_M3, jx - 0.2, low - 0.2, jx + 0.2, high + 0.2)
+            if net in SHARED:
+                self.columns[net] = [jx, low, high]
         self.width = snap(width)
 
     def place_jumpers(self, nets, tracks, offsets, row_y, width):
@@ -500,7 +504,7 @@ class Block:
             for index, pin in content:
                 if pin.layer == 3:
                     px, py = offsets[index] + pin.x, row_y[index] + pin.y
-                    taken.append((px, min(py, placed[pin.net]), max(py, placed[pin.net])))
+                    taken.append((px, min(py, placed[pin.net]), max(py, placed[pin.net]), 0.8))
 
         # put each jumper near the middle of its pins, on the first free place
         spans = {}
@@ -511,21 +515,22 @@ class Block:
                     xs.append(offsets[index] + pin.x)
                     ys.append(placed[pin.net])
         jumpers = {}
-        for net in sorted(nets, key=lambda net: (min(spans[net][1]) - max(spans[net][1]), net)):
+        for net in sorted(nets, key=lambda net: (net not in SHARED, min(spans[net][1]) - max(spans[net][1]), net)):
             xs, ys = spans[net]
-            low, high = min(ys), max(ys)
+            low, high = (0.0 if net in SHARED else min(ys)), max(ys)
             middle = sorted(xs)[len(xs) // 2]
+            pitch = 0.4 + clearance(net, COLUMN_SPACE)
             for step in range(400):
                 jx = snap(middle + (step + 1) // 2 * 0.8 * (1 if step % 2 else -1))
                 if not 0.5 <= jx <= width - 0.5:
                     continue
-                if all(abs(jx - tx) >= 0.8 or high + 0.6 < t_low or low - 0.6 > t_high
-                       for tx, t_low, t_high in taken):
+                if all(abs(jx - tx) >= max(pitch, t_pitch) or high + 0.6 < t_low or low - 0.6 > t_high
+                       for tx, t_low, t_high, t_pitch in taken):
                     break
             else:
                 sys.exit(f"layout: no room for a jumper of {net} in {self.name}")
             jumpers[net] = (jx, low, high)
-            taken.append((jx, low, high))
+            taken.append((jx, low, high, pitch))
         return jumpers
 
     def stub(self, px, py, ty, pin):
@@ -557,7 +562,7 @@ def gm_block(name, subckts, cell_name, mapping, cells):
     remaining = {}
     rows = [device_row(entries, devices, cells, BODY, remaining) for entries in GM_ROWS]
     check_placed(name, devices, remaining)
-    return Block(name, rows)
+    return Block(name, rows, drops=True)
 
 
 def check_placed(name, devices, remaining):
