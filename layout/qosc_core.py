@@ -38,9 +38,9 @@ GM_ROWS = [
     ["M5A", "M3:2", "M4:2", "M4:2", "M3:2", "M5B", "MB1"],
     ["dummy:M1:1", "M1:2", "M2:2", "M2:2", "M1:2", "dummy:M1:1"],
     ["MB4", "M11C", "M10C", "M13C", "M11", "M10", "M13"],
-    ["M8A", "M9A", "M12A", "M6", "M7", "M12B", "M9B", "M8B",
+    ["dummy:M8A", "M8A", "M9A", "M12A", "M6", "M7", "M12B", "M9B", "M8B", "dummy:M8A",
      "MB2A", "MB2B", "MB2C", "MB2D", "MB3A", "MB3B", "MB3C", "MB3D"],
-    ["M8CA", "M9CA", "M12CA", "M6C", "M7C", "M12CB", "M9CB", "M8CB"],
+    ["dummy:M8CA:2", "M8CA", "M9CA", "M12CA", "M6C", "M7C", "M12CB", "M9CB", "M8CB", "dummy:M8CA:2"],
 ]
 R1_ROWS = [["dummy:R1A", "R1A", "R1B", "R1C", "dummy:R1A"]]
 
