@@ -189,3 +189,32 @@ worth about a degree.
 Fix: a vmid shield runs between the z and x traces, tied to the dummy units at both ends, and every
 channel and spine orders x, then the supplies, then z, vmid and w, with 1 um around x, z and w. The
 coupling is now 32 fF between z and x and 1.1 fF between w and x.
+
+Extra lag from the transconductors' internal wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the first complete extraction, the qosc_core_lock block bench at tt (run with a copy of the bench
+whose ib_c sweep reaches 15.5 uA, because the lock point moved past 12.5 uA) read a lag of x behind w of
+94.8 degrees at code 3, against 91.4 on the schematic.
+
+Cause: every net that joined two channels ran out to a met3 spine at the block's left edge and back,
+so d1, d2, n3, s1, s2 and the cascode sources carried 40 to 60 fF of wiring each. That lowers the
+internal poles of gmC, which show directly in the phase of w.
+
+Fix: such nets are joined by a met3 jumper near the middle of their pins, and the rows are stacked
+resistors, tails, input pair, n mirror, p mirror, cascodes, so that joined rows are neighbours. The
+same nodes now carry 12 to 36 fF, and the lag at code 3 reads 92.3 degrees.
+
+Extracted core runs slow
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same bench on the present extraction gives 0.892 MHz at code 3 and 1.170 MHz at code 0, against
+0.973 and 1.309 MHz on the schematic, and the lock point moves from 11.6 to 12.1 uA.
+
+Cause: the extraction adds about 0.87 pF to each of z and x. About 0.6 pF of it comes from Magic
+counting the metal 4 to metal 3 overlap over every MIM unit (84 aF/um2, 40 fF a unit) in addition to
+the device, and about 0.23 pF is the layout's own wiring. At low codes the bottom plates of the units
+that are switched out also hang on the top plates through their changeover switches.
+
+Fix: none in the layout, which already keeps these routes short and shielded. The trim has to absorb
+about 8 percent at tt (finding D7 and D9 of the design review), or the arrays must be recentred.
