@@ -25,7 +25,7 @@ SIZES = {
     "MB2? MB3?": ("pfet_01v8_lvt", 0.42, 0.5, 1),
     "MB4": ("nfet_01v8_lvt", 0.42, 10, 1),
     "R? R1?": ("res_high_po", 1.41, 22, 1),
-    "CF? CS*": ("cap_mim_m3_1", 21.2, 21.2, 1),
+    "CF? CS*": ("cap_mim_m3_1", 20, 20, 1),
     "MS*": ("nfet_01v8_lvt", 20, 0.35, 4),
     "MT*": ("nfet_01v8_lvt", 1, 0.35, 1),
     "MIP?": ("pfet_01v8", 1, 0.15, 1),
@@ -645,7 +645,8 @@ def cap_block(subckts, core, cells):
         mapping = dict(zip(cap["ports"], core[instance][0]))
         arrays.append(block_devices(cap, mapping, prefix))
     top_nets = [arrays[0]["CF0"][0][0], arrays[1]["CF0"][0][0]]
-    unit_name = cells.want("cap_mim_m3_1", 21.2, 21.2, 1)
+    kind, width, length, fingers = table_size("CF0")
+    unit_name = cells.want(kind, width, length, 1)
     units = {}
     order = {0: iter(CAP_ORDER), 1: iter(CAP_ORDER)}
     for row in range(CAP_ROWS):

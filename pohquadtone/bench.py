@@ -53,6 +53,10 @@ class Run:
     temp: float
     stop_us: float
     saves: list = field(default_factory=lambda: ["out_i", "out_q"])
+    code_step: tuple = None
+    initial: dict = field(default_factory=dict)
+    probes: list = field(default_factory=list)
+    record_from_us: float = 0.0
 
 
 def code_bits(code):
@@ -61,16 +65,33 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in (2, 1, 0)]
 
 
+def bit_level(code, bit, vdd):
+    return vdd * dict(zip((2, 1, 0), code_bits(code)))[bit]
+
+
+def code_wave(run, bit, ramp, vdd):
+    """PWL points of one fsel bit: the run's code after the ramp, and its second code from the step on."""
+    level = bit_level(run.code, bit, vdd)
+    points = f"0 0 {ramp} {level}"
+    if run.code_step is not None:
+        at_us, code = run.code_step
+        if not RAMP_US < at_us < run.stop_us:
+            raise BenchError(f"code step at {at_us} us lies outside the ramp end and the stop time")
+        points += f" {at_us * 1e-6:.9g} {level} {at_us * 1e-6 + 1e-9:.9g} {bit_level(code, bit, vdd)}"
+    return points
+
+
 def deck(environment, run):
     """One whole-circuit deck: vdd ramp, bench sources with their impedances, 0.1 pF loads."""
     ramp = RAMP_US * 1e-6
     vdd = run.vdd
     fsel = "\n".join(
-        f"Vfsel{bit} fsel{bit}_drive 0 PWL(0 0 {ramp} {vdd * level} )\nRfsel{bit} fsel{bit}_drive fsel{bit} 1k"
-        for bit, level in zip((2, 1, 0), code_bits(run.code)))
+        f"Vfsel{bit} fsel{bit}_drive 0 PWL({code_wave(run, bit, ramp, vdd)})\nRfsel{bit} fsel{bit}_drive fsel{bit} 1k"
+        for bit in (2, 1, 0))
+    presets = "\n".join(f".ic v({node})={value}" for node, value in run.initial.items())
     wire_loads = f".include {WIRE_LOADS}\nXwl xdut.ib_a xdut.ib_b xdut.ib_c xdut.xcore.z xdut.vctl xdut.vdet xdut.vrep out_i out_q 0 pohquadtone_wl" \
         if environment.wire_loads and WIRE_LOADS.exists() else ""
-    names = " ".join(f"v({node})" for node in run.saves)
+    names = " ".join([f"v({node})" for node in run.saves] + run.probes)
     return f"""* {run.name}
 .include {environment.header}
 .temp {run.temp}
@@ -90,6 +111,7 @@ Rref ref_drive vref_amp 1k
 {fsel}
 
 Xdut vdd_top 0 vmid vref_amp fsel2 fsel1 fsel0 out_i out_q pohquadtone
+{presets}
 Cload_i out_i 0 0.1p
 Cload_q out_q 0 0.1p
 
@@ -97,7 +119,7 @@ Cload_q out_q 0 0.1p
 .control
 set num_threads=1
 save {names} i(Vmeter)
-tran 2n {run.stop_us}u 0 {MAX_STEP_NS}n uic
+tran 2n {run.stop_us}u {run.record_from_us}u {MAX_STEP_NS}n uic
 wrdata {run.name}.txt {names} i(Vmeter)
 .endc
 .end
@@ -116,7 +138,7 @@ def simulate(environment, run):
     text = log.read_text(errors="replace")
     if result.returncode != 0 or "simulation(s) aborted" in text:
         raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}); see {log}")
-    names = run.saves + ["idd"]
+    names = run.saves + run.probes + ["idd"]
     try:
         waves = measure.read_wrdata(folder / f"{run.name}.txt", names)
     except measure.MeasurementError as error:
@@ -176,3 +198,19 @@ def run_command(main, name):
         print(f"{name}: {error}", file=sys.stderr)
         status = 1
     sys.exit(status)
+
+
+def run_deck(environment, name, text, names):
+    """Run a deck written by the caller in its own folder and return the wrdata vectors `names`."""
+    folder = environment.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with log.open("w") as handle:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or "simulation(s) aborted" in log.read_text(errors="replace"):
+        raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}); see {log}")
+    try:
+        return measure.read_wrdata(folder / f"{name}.txt", names)
+    except measure.MeasurementError as error:
+        raise BenchError(f"{name}: {error}") from error
