@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/pohquadtone.toml
 OSC_RUN := build/signoff/pohquadtone.sim.osc/spec/osc/tt/osc_main
 
-.PHONY: all tables sizing sim blocks crossings headroom test pytest signoff clean
+.PHONY: all tables sizing sim blocks crossings headroom layout test pytest signoff clean
 
 all: sim
 
@@ -31,6 +31,9 @@ crossings:
 
 headroom:
 	signoff sim benches/crossings.toml headroom --corner slow_cold --schematic --out build/headroom
+
+layout:
+	$(PYTHON) layout/qosc_core.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -228,3 +228,64 @@ changed here because qosc_core is being drawn. In a copy of ag_gm with lvt casco
 M3 and M4, gated by a W=0.42 L=4 lvt diode on an ib/8 branch, the core's span fell from 2.25 to 1.00
 percent at tt (vmid share 0.2 percent) and from 2.5 to 1.0 percent at slow_cold. Longer tails (L=8)
 gave only 2.0 percent in gm against 2.2.
+
+Layout of qosc_core
+-------------------
+
+The entries below were met while drawing the core with layout/qosc_core.py. Capacitances are from
+``signoff extract signoff/qosc_core.toml qosc_core``.
+
+MIM bottom-plate traces too close to a neighbouring unit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first array failed Magic's capm.11 in 40 places, although KLayout's deck passed it. Each unit's
+bottom plate leaves on a met3 trace in the gap to its left, and the trace nearest a unit ran 0.7 um from
+the capm of the unit below its own.
+
+Cause: Magic keeps any met3 that does not surround a MIM at least 1.34 um from its capm.
+
+Fix: the traces start 1.4 um from the plate edge, so the nearest one clears the capm by 1.4 um.
+
+z and x coupled through the top-plate traces
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first extraction, z and x shared 182 fF, and w and x 39 fF. The checkerboard leaves a z trace and
+an x trace side by side in every gap between unit rows, 0.4 um apart over the whole array, and w and x
+ran on neighbouring tracks of the shared channel.
+
+Cause: lateral coupling between long parallel met4 and met2 runs. A coupling capacitor between two nodes
+in quadrature adds a current at 90 degrees to the one that sets the phase, so 1.8 percent of C2 is
+worth about a degree.
+
+Fix: a vmid shield runs between the z and x traces, tied to the dummy units at both ends, and every
+channel and spine orders x, then the supplies, then z, vmid and w, with 1 um around x, z and w. The
+coupling is now 32 fF between z and x and 1.1 fF between w and x.
+
+Extra lag from the transconductors' internal wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the first complete extraction, the qosc_core_lock block bench at tt (run with a copy of the bench
+whose ib_c sweep reaches 15.5 uA, because the lock point moved past 12.5 uA) read a lag of x behind w of
+94.8 degrees at code 3, against 91.4 on the schematic.
+
+Cause: every net that joined two channels ran out to a met3 spine at the block's left edge and back,
+so d1, d2, n3, s1, s2 and the cascode sources carried 40 to 60 fF of wiring each. That lowers the
+internal poles of gmC, which show directly in the phase of w.
+
+Fix: such nets are joined by a met3 jumper near the middle of their pins, and the rows are stacked
+resistors, tails, input pair, n mirror, p mirror, cascodes, so that joined rows are neighbours. The
+same nodes now carry 12 to 36 fF, and the lag at code 3 reads 92.3 degrees.
+
+Extracted core runs slow
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same bench on the present extraction gives 0.892 MHz at code 3 and 1.170 MHz at code 0, against
+0.973 and 1.309 MHz on the schematic, and the lock point moves from 11.6 to 12.1 uA.
+
+Cause: the extraction adds about 0.87 pF to each of z and x. About 0.6 pF of it comes from Magic
+counting the metal 4 to metal 3 overlap over every MIM unit (84 aF/um2, 40 fF a unit) in addition to
+the device, and about 0.23 pF is the layout's own wiring. At low codes the bottom plates of the units
+that are switched out also hang on the top plates through their changeover switches.
+
+Fix: none in the layout, which already keeps these routes short and shielded. The trim has to absorb
+about 8 percent at tt (finding D7 and D9 of the design review), or the arrays must be recentred.
