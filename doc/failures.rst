@@ -175,14 +175,16 @@ q_servo tone on w
 -----------------
 
 With one integrator pole, about 10 nA of the 1 MHz tone reached w through vint (q_servo_loop, 50 mV
-peak tone), which is 0.3 percent of gmC's signal current. The lag of Q behind I moved by 0.17 degrees
-at tt.
+peak tone), which is 0.3 percent of gmC's signal current. The lag of Q behind I at tt moved by 0.17
+degrees, against 0.05 degrees expected from the added wire load and drains on w.
 
 Cause: the loop gain at 1 MHz was only -50 dB, and the sense stage's mirror pole near 0.5 MHz turns part
 of the ripple current into quadrature.
 
 Fix: a 460 kohm, 2.7 pF filter between vint and the output pair (pole near 130 kHz). The ripple fell to
-about 1 nA and the loop gain at 1 MHz to -63 dB, with the crossover at 4.7 kHz.
+about 1 nA and the loop gain at 1 MHz to -63 dB, with the crossover at 4.7 kHz. At tt, closing the
+servo now moves the lag by -0.05 degrees, THD of I by +0.001 points and I over Q by -0.004 dB (same
+mismatch draws, with q_servo's output left open in the reference run).
 
 bias_cgm cascodes out of headroom at ff, 85 C and 1.62 V
 --------------------------------------------------------
@@ -222,7 +224,7 @@ The gm of one ag_gm cell at a fixed 10.22 uA bias rises 2.2 percent over the sam
 of it from vmid, which reaches the uncascoded tails M3 and M4 through the pair's sources.
 
 Fix: bias_cgm was cascoded (about 0.5 percent over the span at tt, see bias_vdd), which brought the
-whole circuit to 2.6 percent at 27 C and the held window at tt to -2.95 to +1.38 percent. The code search
+whole circuit to 2.5 percent at 27 C and the held window at tt to -2.95 to +1.38 percent. The code search
 now aims at 1.00 MHz divided by one plus the mean of that window. The rest lies in ag_gm, which is not
 changed here because qosc_core is being drawn. In a copy of ag_gm with lvt cascodes (W=40, L=0.5) under
 M3 and M4, gated by a W=0.42 L=4 lvt diode on an ib/8 branch, the core's span fell from 2.25 to 1.00
