@@ -230,3 +230,17 @@ changed here because qosc_core is being drawn. In a copy of ag_gm with lvt casco
 M3 and M4, gated by a W=0.42 L=4 lvt diode on an ib/8 branch, the core's span fell from 2.25 to 1.00
 percent at tt (vmid share 0.2 percent) and from 2.5 to 1.0 percent at slow_cold. Longer tails (L=8)
 gave only 2.0 percent in gm against 2.2.
+
+Start-up past 80 us at slow_cold with the servo
+-----------------------------------------------
+
+In osc at slow_cold with eight samples, sample 8 started in 88.8 us with q_servo against 76.7 us with
+its output left open (same draws). There is no wind-up: the mean of out_q falls from +73 mV during the
+clipped start-up to +9 mV at 35 us and reaches +1 mV at 145 us without changing sign.
+
+Cause: the Q envelope still decays slowly at slow_cold (191 to 136 mVpp between 35 and 160 us with the
+servo open), and the detector reads about 1 mVpp per mV of Q offset there, so removing the 18 mV offset
+lowers the final amplitude to 118 mVpp and moves the edge of its 10 percent band later. The servo
+crossover also falls to about 3 kHz at slow_cold, because its bias follows bias_cgm.
+
+Fix: open. It belongs to the amplitude loop's settling at slow_cold, which is being reworked.

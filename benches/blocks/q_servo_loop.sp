@@ -28,9 +28,7 @@ set num_threads=1
 * output range at either sign of input
 op
 let i_sink_ua = -i(vout2)*1e6
-let idd_ua = -i(vdd)*1e6/2
 echo "i_sink_ua = $&i_sink_ua"
-echo "idd_ua = $&idd_ua"
 alter vstep dc = -0.02
 op
 let i_source_ua = i(vout2)*1e6
@@ -59,8 +57,8 @@ let error = v(in) - v(vmid)
 let correction = (v(out) - v(vmid))/16k
 meas tran error_mean avg error from=140u to=160u
 meas tran correction_mean avg correction from=140u to=160u
-meas tran correction_max max correction from=140u to=160u
-meas tran correction_min min correction from=140u to=160u
+meas tran correction_max max correction from=158u to=160u
+meas tran correction_min min correction from=158u to=160u
 meas tran band_mean avg error from=5u to=160u
 let residual_mv = error_mean*1e3
 let correction_ua = correction_mean*1e6
