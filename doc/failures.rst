@@ -208,7 +208,7 @@ same nodes now carry 12 to 36 fF, and the lag at code 3 reads 92.3 degrees.
 Extracted core runs slow
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The same bench on the present extraction gives 0.892 MHz at code 3 and 1.170 MHz at code 0, against
+The same bench on the extraction of the 21.2 um array gives 0.892 MHz at code 3 and 1.170 MHz at code 0, against
 0.973 and 1.309 MHz on the schematic, and the lock point moves from 11.6 to 12.1 uA.
 
 Cause: the extraction adds about 0.87 pF to each of z and x. About 0.6 pF of it comes from Magic
@@ -216,5 +216,7 @@ counting the metal 4 to metal 3 overlap over every MIM unit (84 aF/um2, 40 fF a 
 the device, and about 0.23 pF is the layout's own wiring. At low codes the bottom plates of the units
 that are switched out also hang on the top plates through their changeover switches.
 
-Fix: none in the layout, which already keeps these routes short and shielded. The trim has to absorb
-about 8 percent at tt (finding D7 and D9 of the design review), or the arrays must be recentred.
+Fix: the layout already keeps these routes short and shielded, so the arrays were recentred instead,
+with a 20 um unit in place of 21.2 um. The same bench on the extraction of the 20 um array gives
+0.993 MHz at code 3 and 1.291 MHz at code 0 (1.088 and 1.460 MHz on the schematic), with the lock point
+at 12.3 uA.
