@@ -84,7 +84,7 @@ XMI5 ti nb t1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.4
 XMI6 t1 nb t2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI7 t2 nb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* fast path, an undegenerated pair whose share beyond 0.8 of its tail drives s and, four times harder, m
+* fast path, an undegenerated pair whose share beyond 0.75 of its tail drives s and, four times harder, m
 * The pair and its p mirrors are large, because a mirror error of 8 percent moved the dead zone to
 * within 20 mV of balance in one mismatch sample and the envelope limit-cycled at 160 kHz.
 * It stays off near balance, so the small-signal loop is unchanged, and after a start-up overshoot
@@ -98,8 +98,8 @@ XMF5 fb fb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.32 as=3.48 pd=
 
 * amplitude high, rectified excess of the inp side sourced into s
 XMF6 fp fa vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* threshold, 1.6 uA
-XMF7 fp nb vss vss sky130_fd_pr__nfet_01v8 W=1.28 L=4 ad=0.371 as=0.371 pd=3.14 ps=3.14
+* threshold, 1.5 uA
+XMF7 fp nb vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMF8 fp fp vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF9 fq fp vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * fq reset
@@ -113,8 +113,8 @@ XMF11B m fq vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.
 
 * amplitude low, rectified excess of the inn side sunk from s
 XMF12 fn fb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* threshold, 1.6 uA
-XMF13 fn nb vss vss sky130_fd_pr__nfet_01v8 W=1.28 L=4 ad=0.371 as=0.371 pd=3.14 ps=3.14
+* threshold, 1.5 uA
+XMF13 fn nb vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMF14 fn fn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF15 s fn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF15B m fn vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74

@@ -16,6 +16,7 @@ XR8 n7 b vss sky130_fd_pr__res_high_po W=1.41 L=22
 
 * bias diode and unit sinks
 XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+* tails at 32 um2, since the Q tails against the reference tails shift the pre-gain level
 XMT1 tq1 ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMT2 tq2 ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMT3 tr1 ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -24,6 +25,8 @@ XMB1 pb ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * pre-gain, Q path
+* Q and reference pairs alike at 26 um2, because the reference pair's offset adds one for one to the
+* 50 mV reference. The Q pair's gate adds about 75 fF to out_q (peak_det_cin block bench).
 XMQ1 dq1 in tq1 vss sky130_fd_pr__nfet_01v8_lvt W=13 L=2 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 XMQ2 dq2 vmid tq2 vss sky130_fd_pr__nfet_01v8_lvt W=13 L=2 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 XRQD tq1 tq2 vss sky130_fd_pr__res_high_po W=1.41 L=22
@@ -61,12 +64,13 @@ XRLR26 lr25 dr2 vss peak_det_r8
 XMH1 vdd dq2 h1 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMH2 vdd dq1 h2 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMH3 vdd dr2 h3 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 0.6 pF holds, so the hold answers a small amplitude step within about 0.8 us
 XCH1 h1 vss sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3
 XCH2 h2 vss sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3
 
 * droop and replica sinks
-* About 26 nA of droop on each hold lets vdet follow an envelope that falls about 12% per us,
-* and the replica runs at six droop units so the hold level matches it at lock.
+* About 39 nA of droop on each hold sets the hold's time constant, C*n*UT/I, and the replica runs
+* at eight droop units so the hold level matches it at lock.
 XMB3 nd pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMD0 nd nd vss vss sky130_fd_pr__nfet_01v8 W=13.2 L=8 nf=4 ad=1.914 as=2.871 pd=15.04 ps=22.56
 XMD1 h1 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -81,8 +85,10 @@ XMD9 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.4
 XMD10 h3 nd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * level-shift buffers and averaging
-* The averaging string is long and the followers run at 2.5 uA, because a Q offset of 45 mV puts
-* 0.2 V between s1 and s2 and a short string would starve the higher follower.
+* The shifts run at 1.25 uA from long sources and wide low-Vt followers, so s1 and s2 stay about
+* 0.18 V clear of triode at slow_cold with Q offset by 10 mV, where the pre-gain drop is smallest.
+* The long averaging string keeps the 0.12 V that such an offset puts between s1 and s2 from
+* starving the higher follower.
 XMS1 s1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMS2 s2 pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMS3 vrep pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -136,9 +142,9 @@ XMC6 rel nq vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4
 * threshold, about 0.35 uA, so the release starts near 20 mV of hold excess
 XMC13 rel ib vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* release sinks, a fifth of the excess
+* release sinks, about a fourteenth of the excess, scaled down with the holds
 XMC7 rel rel vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC8 h1 rel vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC9 h2 rel vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC8 h1 rel vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC9 h2 rel vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends peak_det

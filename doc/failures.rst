@@ -157,3 +157,78 @@ Cause: the same slow detector release and weak proportional path as in the misma
 Fix: the loop rework. Rerun on the present cells, ff with high R and C at 1.98 V locks at 102.1, 99.7
 and 98.0 mVpp at -20, 27 and 85 C (code 0), and ss with low R and C at 85 C and 1.62 V locks at
 88.0 mVpp (code 7, THD of I 0.65 percent).
+
+Amplitude loop rang after a reference step
+------------------------------------------
+
+A +5 mV step of vref_amp after lock (vref_step bench) overshot by 198 percent of the change at tt, 333
+percent at slow_cold and 95 percent at fast_hot, and seed 1 at slow_cold never locked.
+
+Cause: three things together. The proportional copy of three put the envelope crossover near 90 kHz
+at tt, above the detector's own pole. The holds (1.8 pF, 26 nA of droop) answered a small amplitude
+step with a time constant of 2.6 us at tt and 3.5 us at slow_cold, since the small-signal time
+constant of a peak hold is C*n*UT/I_droop. The op-amp held its summing node at vrep, so a step of
+vref_amp reached vctl one for one through Ci and the ripple capacitor, ahead of the error stage
+(18 mV at vctl for the 5 mV step at tt).
+
+Fix: the summing node is held at its own reference, a replica of the integral mirror diode at its
+current density (agc_ref), so the step reaches vctl only through the error and integral pairs. The
+proportional copy is 1:1 with Rz at 14 units (Kp near 0.57), the integral tail is 33 nA into 14 units
+of Ci, which keeps the PI zero near 9 kHz. Each hold is one 0.6 pF unit with 39 nA of droop (time
+constant near 0.8 us at tt), and the ripple filter is one unit. The overshoot is now 14 to 20 percent
+at the three corners, with the crossover 26 kHz at fast_hot and 64 kHz at slow_cold.
+
+Attempts, each the vref_step bench at the corners named:
+
+#. Copy 1:1, Ci 14 units, tail 33 nA, holds of one unit and 1.5 times the droop, summing node still at
+   vrep: 135 percent at tt and 622 percent at slow_cold. The feed-through of vrep now outweighed the
+   smaller proportional term, and the slow integral left a long tail.
+#. The same with the summing-node reference: 14, 40 and 17 percent at tt, slow_cold and fast_hot.
+#. Holds of 0.6 pF and a one-unit ripple filter: 23 percent at slow_cold. With Rz at 14 units as
+   well: 18 percent at slow_cold and 19 percent at fast_hot.
+
+Detector out of headroom at slow_cold
+-------------------------------------
+
+In an open-loop run at slow_cold (vctl driven), vdet - vrep rose only 0.75 mV per mV of Q peak above
+110 mVpp, against 3 below it, so the loop lost its gain on the high side and a Q offset lifted the
+amplitude.
+
+Cause: the pre-gain drop follows ib_det, which is lowest at slow_cold, so vrep sat 0.15 to 0.18 V
+below vdd and the level-shift sources MS1 to MS3 (W 4 L 2 at 2.5 uA, VDSAT near 0.17 V) went into
+triode. The peak_det_headroom block bench, biased from bias_cgm, showed 27 mV above VDSAT with
+Q offset by 10 mV.
+
+Fix: the level shifts run at 1.25 uA from W 16 L 4 sources, and the level shifters are W 32 L 2, so
+vrep sits 0.29 V below vdd at slow_cold and the sources keep 183 mV above VDSAT with Q offset by
++-10 mV. Two more replica droop units rebalance the hold against the replica.
+
+Fast path limit-cycled under mismatch
+-------------------------------------
+
+With the fast-path threshold at 0.75 of its tail, seed 1 at slow_cold limit-cycled (Q 76 to 117 mVpp,
+period 6 us, vctl swinging 140 mV).
+
+Cause: the fast-path pair and its p mirrors (W 4 L 1 each, pfet_01v8_lvt) move the threshold by about
+8 percent of the tail a sigma, which brings the dead zone within about 20 mV of balance, where the
+undegenerated pair's gain makes the loop unstable.
+
+Fix: the pair is W 8 L 2 and the mirrors W 16 L 4, which cuts the threshold's spread to about
+3 percent of the tail a sigma. With the threshold at 0.8 of the tail, seed 1 locks at 100.7 mVpp. The
+threshold went back to 0.75 afterwards for start-up (next entry).
+
+Start-up slow at fast_hot after the detector change
+---------------------------------------------------
+
+With the 0.6 pF holds and the fast-path threshold at 0.8 of its tail, start-up at fast_hot took
+67.1 us, and four of the eight seeds took 77.6 to 113.3 us (osc bench, fast_hot, eight samples).
+From the 1 Vpp overshoot the envelope fell at the integral pair's rate, with vctl near its lock value.
+
+Cause: the fast release discharged the smaller holds three times faster than before, which capped the
+hold excess during the overshoot, and at 85 C the fast path's dead zone is widest (about 55 mV), so
+the error never reached it.
+
+Fix: the release sinks are a third of their former size (about a fourteenth of the excess), so the
+release keeps its rate relative to the hold, and the fast-path threshold is 0.75 of the tail, which
+the larger fast-path devices now allow. Start-up at fast_hot is 35.2 us (44.2 us with the release
+change alone).
