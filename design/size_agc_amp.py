@@ -25,7 +25,7 @@ DETECTOR_TAU = 0.8e-6
 RIPPLE_POLE = 1 / (32 * UNIT_OHM / 2 * 0.9e-12)
 
 # envelope crossover at each corner, vref_step.crossover_khz
-CROSSOVER_KHZ = {"slow_cold": 80.0, "tt": 50.0, "fast_hot": 26.0}
+CROSSOVER_KHZ = {"slow_cold": 65.0, "tt": 48.0, "fast_hot": 25.7}
 
 # bias current scale of each corner against tt, bias_start.iref_ua
 BIAS_SCALE = {"slow_cold": 6.9 / 10.2, "tt": 1.0, "fast_hot": 16.8 / 10.2}
