@@ -175,8 +175,9 @@ Fix: the summing node is held at its own reference, a replica of the integral mi
 current density (agc_ref), so the step reaches vctl only through the error and integral pairs. The
 proportional copy is 1:1 with Rz at 14 units (Kp near 0.57), the integral tail is 33 nA into 14 units
 of Ci, which keeps the PI zero near 9 kHz. Each hold is one 0.6 pF unit with 39 nA of droop (time
-constant near 0.8 us at tt), and the ripple filter is one unit. The overshoot is now 14 to 20 percent
-at the three corners, with the crossover 26 kHz at fast_hot and 64 kHz at slow_cold.
+constant near 0.8 us at tt), and the ripple filter is one unit. With the fast-path and release changes
+of the entries below, the overshoot is 8.7, 17.9 and 18.9 percent at tt, slow_cold and fast_hot, with
+the crossover at 48, 65 and 25.7 kHz (vref_step.crossover_khz).
 
 Attempts, each the vref_step bench at the corners named:
 
