@@ -97,7 +97,7 @@ def deck(environment, run):
         f"Vfsel{bit} fsel{bit}_drive 0 PWL({code_wave(run, bit, ramp, vdd)})\nRfsel{bit} fsel{bit}_drive fsel{bit} 1k"
         for bit in (2, 1, 0))
     presets = "\n".join(f".ic v({node})={value}" for node, value in run.initial.items())
-    wire_loads = f".include {WIRE_LOADS}\nXwl xdut.ib_a xdut.ib_b xdut.ib_c xdut.xcore.z xdut.vctl xdut.vdet xdut.vrep out_i out_q 0 pohquadtone_wl" \
+    wire_loads = f".include {WIRE_LOADS}\nXwl xdut.ib_a xdut.ib_b xdut.ib_c xdut.vctl xdut.vdet xdut.vrep out_i out_q 0 pohquadtone_wl" \
         if environment.wire_loads and WIRE_LOADS.exists() else ""
     names = " ".join([f"v({node})" for node in run.saves] + run.probes)
     inject = f"\n* offset current into out_i\nIinject 0 out_i DC {run.inject_ua}u" if run.inject_ua else ""
