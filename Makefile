@@ -1,6 +1,7 @@
 # pohquadtone
 PYTHON ?= python3
 CONFIG := signoff/pohquadtone.toml
+CORE_CONFIG := signoff/qosc_core.toml
 OSC_RUN := build/signoff/pohquadtone.sim.osc/spec/osc/tt/osc_main
 
 .PHONY: all tables sizing sim blocks crossings headroom layout test pytest signoff clean
@@ -13,7 +14,7 @@ tables:
 sizing:
 	@for script in design/size_*.py; do echo "== $$script"; $(PYTHON) $$script || exit 1; done
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) osc --corner tt --samples 0
 	$(PYTHON) benches/plot_iq.py $(OSC_RUN)/osc_main.txt build/plots/iq_tt.png
 
@@ -24,12 +25,11 @@ blocks:
 		done; \
 	done
 
-crossings:
-	@for corner in slow_cold_high_vdd fast_hot_low_vdd ss_passives_low ff_passives_high; do \
-		echo "== $$corner"; signoff sim benches/crossings.toml osc opamp_loop bias_start ag_gm_op --corner $$corner --schematic --samples 0 --out build/crossings/$$corner || exit 1; \
-	done
+crossings: layout
+	signoff sim benches/crossings.toml osc opamp_loop bias_start ag_gm_op --samples 0 --out build/crossings \
+		--corner slow_cold_high_vdd,fast_hot_low_vdd,ss_passives_low,ff_passives_high
 
-headroom:
+headroom: layout
 	signoff sim benches/crossings.toml headroom --corner slow_cold --schematic --out build/headroom
 
 layout:
@@ -38,7 +38,8 @@ layout:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 test: pytest signoff

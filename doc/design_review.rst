@@ -3,9 +3,12 @@ Design review
 
 The architecture was reviewed twice before any circuit existed, by reading and hand calculation. The
 first review gave findings R1 to R10, which were folded into the architecture before the first cut. The
-second gave cases C1 and C2, which were checked on the first cut. Each finding below names its failing
-case, its severity, the fix that was taken and the test or run that covers it. A run marked "corners"
-needs the slow_cold and fast_hot corners of the sign-off configuration as well as tt.
+second gave cases C1 and C2, which were checked on the first cut. The first whole circuit was then
+reviewed by rerunning it at states and corners that its sign-off did not reach, which gave findings D1
+to D9, and the amended plan was reviewed by hand calculation, which gave P1 to P5. Each finding below
+names its failing case, its severity, the fix that was taken and the test or run that covers it. A run
+marked "corners" needs the slow_cold and fast_hot corners of the sign-off configuration as well as tt.
+Runs named "whole run" are ``signoff run signoff/pohquadtone.toml`` on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -41,14 +44,14 @@ needs the slow_cold and fast_hot corners of the sign-off configuration as well a
      - The uncharged integrator can start gmC above lock, giving 120 to 135 us of start-up.
      - serious
      - vtoi holds the low end of its window until bias_ok.
-     - osc.vctl_at_bias_ok_v and osc.t_start_us at fast_hot; vtoi_dc block bench with bias_ok low. The
-       case with the integrator capacitor preset to its ceiling is not built yet and is listed as pending.
+     - osc.vctl_at_bias_ok_v and osc.t_start_us at fast_hot; vtoi_dc block bench with bias_ok low; the
+       preset bench (Ci charged to the supply before the ramp) and its row preset_startup (corners).
    * - R5
      - gmA's gm expansion at gm/ID 15 to 18 puts a right-half-plane envelope pole near the crossover.
      - serious
      - gmA runs at gm/ID 12 or below with res_high_po degeneration between split tails.
-     - ag_gm_dc block bench (gm against differential input) and osc.t_start_us at slow_cold. The 5 mV
-       step of vref_amp after lock at slow_cold is not built yet and is listed as pending.
+     - ag_gm_dc block bench (gm against differential input), osc.t_start_us at slow_cold, and the
+       vref_step bench (a 5 mV step of vref_amp after lock) with its row agc_step (corners).
    * - R6
      - gmA's third harmonic at 71 mV peak was left out of the THD budget.
      - serious
@@ -73,7 +76,8 @@ needs the slow_cold and fast_hot corners of the sign-off configuration as well a
      - Reconnecting a floating unit's bottom plate kicks Q by up to 240 mV.
      - minor
      - Changeover switches tie an off unit's bottom plate to its top plate.
-     - cap_array_c block bench; the running code-step case is not built yet and is listed as pending.
+     - cap_array_c block bench; the code_step bench (fsel from 3 to 4 at 100 us, every plate starting at
+       0 V) and its row code_step_recovery (corners).
    * - C1
      - With a strong-inversion bias and moderate-inversion transconductors, gm moves faster than 1/R, so
        the untrimmed spread with low R and C on ss devices could outgrow the array.
@@ -94,3 +98,81 @@ needs the slow_cold and fast_hot corners of the sign-off configuration as well a
        A run at ss with high R and C, -20 C, 1.62 V and code 0 confirmed the case: 0.999 MHz and
        +0.17 dB I/Q with 0.1 pF, 0.881 MHz and +1.29 dB with 2.5 pF.
      - Every osc and trim run loads out_q with 0.1 pF. The 2.5 pF run is a development run outside CI.
+   * - D1
+     - A +5 mV step of vref_amp after lock rang with a damping ratio near 0.11 at slow_cold (peak
+       150.6 mVpp on a 103 to 114 mVpp step), and one slow_cold mismatch seed squegged.
+     - serious
+     - agc_amp's summing node sits on its own replica reference instead of vrep, the proportional copy is
+       1:1 with Rz at 14 units, the PI zero is near 9 kHz, and the detector holds are one 0.6 pF unit
+       with a one-unit ripple filter, so the phase comes from a faster detector at a crossover of 26 to
+       65 kHz.
+     - vref_step bench and its row agc_step (corners); osc with eight samples at slow_cold and fast_hot
+       (function, amp_q_mismatch_extremes).
+   * - D2
+     - With a mismatch seed at slow_cold, Q settled at 172 mVpp, the follower sources in triode.
+     - serious
+     - peak_det pre-gain devices at 26 um2 (W13 L2, Q and reference pairs alike), larger tails,
+       followers and integral mirror, and level shifters that keep 182 mV above VDSAT at slow_cold with
+       Q offset by 10 mV. The budget is 3.65 mVpp of sigma (design/size_peak_det.py).
+     - amp_q_mismatch_extremes and amp_q_mismatch (whole run); peak_det_headroom block bench.
+   * - D3, P1
+     - Q's DC offset spread -26 to +48 mV over the seeds, and a servo current into x cannot move it.
+     - serious
+     - q_servo, a weak-inversion gm-C integrator on out_q against vmid with a crossover near 5 kHz, drives
+       a limited correction of about 4 uA into w (out_i).
+     - osc.q_offset_mv and osc.i_offset_mv over every seed at the three corners (whole run);
+       q_servo_loop block bench.
+   * - D4
+     - The p cascodes of every transconductor sat in triode at fast_hot (VDS 0.12 V against VDSAT 0.39 V).
+     - minor
+     - The cascodes are W16 and their gate comes from a stack of four L=0.5 units, so vcp tracks them.
+       Every device keeps at least 58 mV above VDSAT at rest from slow_cold to fast_hot and at the
+       four crossings.
+     - ag_gm_op block bench (corners and crossings); core.phase_deg on the extraction (qosc_core run).
+   * - D5
+     - opamp_loop held vrep 0.41 V below vdd while the locked circuit sat 0.16 V below it.
+     - minor
+     - The bench takes its bias from bias_cgm and vrep from peak_det's replica, which reproduces the
+       settled vrep at each corner, and prints the input-pair margins.
+     - opamp_loop and its row agc_amp_pm (corners).
+   * - D6
+     - ag_gm was described as the Arbel-Goldminz cell.
+     - minor
+     - The cell's header says that it is a class-A degenerated n pair with split tails and why.
+     - None beyond the text.
+   * - D7
+     - slow_cold trimmed at code 0 with no code left for the capacitance that extraction adds. The drawn
+       arrays add about 0.87 pF on each of z and x, which moved the frequency down by about 10 percent.
+     - minor
+     - The MIM unit is 20 um instead of 21.2 um, which puts the extracted core where the schematic was.
+     - trim.freq_mhz on the extraction (corners, whole run).
+   * - D8
+     - Start-up clips hard and its tail is the detector droop, with 62.9 us for one tt seed.
+     - minor
+     - No change beyond D1. The start-up margin is reported per corner and seed.
+     - osc.t_start_us and osc.q_peak_max_mv over every seed (whole run).
+   * - D9, P5
+     - The frequency at the held code moved +4.0 percent from 1.62 to 1.98 V at tt, twice the plan.
+     - serious
+     - bias_cgm is cascoded (its reference now moves 0.55 percent over the supply span), and the code
+       search aims at 1.00 MHz divided by one plus the mean held drift. The held window at tt is -2.95
+       to +1.38 percent on the schematic. The remaining share is in ag_gm, whose tails see vmid through
+       the pair's sources. Cascoded tails halved it in a copy of the cell, but they are not taken,
+       because their headroom at slow_cold is not shown, so the plan's 1.5 percent is not met.
+     - trim.freq_mhz at -20 and 85 C, 1.62 and 1.98 V on the extraction (corners); bias_vdd block bench.
+   * - P2
+     - A type-2 loop with a damping ratio of 0.4 overshoots 36 percent, not 25.
+     - serious
+     - As D1, with the overshoot measured directly.
+     - agc_step (corners).
+   * - P3
+     - The reference pre-gain pair alone gave 7.7 mVpp of amplitude sigma.
+     - serious
+     - As D2.
+     - amp_q_mismatch_extremes (whole run).
+   * - P4
+     - A core bench on growing cycles reads the growth rate as lag.
+     - serious
+     - The core bench searches ib_c for 0.5 to 2 percent growth a cycle, fits the growth on the same
+       cycles and adds atan(sigma/omega) to the measured lag.
+     - core bench and its row core_phase on the extraction (qosc_core run).
