@@ -8,7 +8,8 @@ Vref vref_amp 0 {vdd/2 + 0.05}
 * Bias from bias_cgm, and vrep from peak_det's own replica, so the inputs sit at the common mode
 * that the locked circuit reaches at this corner. Q is held at vmid and vdet is not used, because
 * the error inputs are tied to vrep to balance them.
-Xbias ib_a ib_b ib_lo ib_det ib_amp bias_ok vdd 0 bias_cgm
+Xbias ib_a ib_b ib_lo ib_det ib_amp ib_servo bias_ok vdd 0 bias_cgm
+XMS ib_servo ib_servo 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMA ib_a ib_a 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB ib_b ib_b 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdet vmid vref_amp vmid vdet vrep ib_det vdd 0 peak_det

@@ -383,3 +383,27 @@ Fix: the layout already keeps these routes short and shielded, so the arrays wer
 with a 20 um unit in place of 21.2 um. The same bench on the extraction of the 20 um array gives
 0.993 MHz at code 3 and 1.291 MHz at code 0 (1.088 and 1.460 MHz on the schematic), with the lock point
 at 12.3 uA.
+
+Start-up with the integrator charged
+------------------------------------
+
+With agc_amp's integrator capacitor charged to the supply before the ramp (preset bench), start-up took
+67.8, 80.9 and 51.4 us at tt, slow_cold and fast_hot on the extracted core (whole run), so the
+preset_startup row misses by 0.9 us at slow_cold.
+
+Cause: vtoi holds gmC at the bottom of its window only until bias_ok. After that, vctl sits at its
+ceiling and the loop must first discharge the integrator through the limited error current before the
+amplitude settles.
+
+Fix: none yet. The row stands in the pending list with its figure.
+
+Amplitude at ss with low R and C, hot and at low supply
+-------------------------------------------------------
+
+At the crossing ss with low R and C, 85 C and 1.62 V (make crossings, extracted core), the whole circuit
+oscillates at 0.997 MHz with code 7 but Q settles at 60.0 mVpp, and its envelope still moves 0.17 percent
+over the last ten cycles. The other three crossings lock at 83.1 to 102.7 mVpp.
+
+Cause: not yet found. vctl stays below its ceiling (1.57 V), so the loop is not simply out of range.
+
+Fix: none yet. The crossing is listed in the pending list.

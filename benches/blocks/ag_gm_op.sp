@@ -6,10 +6,11 @@ Vmid vmidsrc 0 {vdd/2}
 Rmid vmidsrc vmid 100
 
 * bias from the real reference so ib follows the corner
-Xbias ib_a ib_b ib_lo ib_det ib_amp bias_ok vdd 0 bias_cgm
+Xbias ib_a ib_b ib_lo ib_det ib_amp ib_servo bias_ok vdd 0 bias_cgm
 Vla ib_lo 0 0.6
 Vld ib_det 0 0.6
 Vlm ib_amp 0 0.6
+Vls ib_servo 0 0.6
 
 * dual-output cell as gmB, outputs held at vmid
 Vouta outa vmid 0

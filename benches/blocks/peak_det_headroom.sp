@@ -21,7 +21,8 @@ X0 in0 vref_amp vmid vdet0 vrep0 ib0 vdd 0 peak_det
 Xp inp vref_amp vmid vdetp vrepp ibp vdd 0 peak_det
 
 * the detectors' bias from bias_cgm, which sets the pre-gain drop at each corner
-Xbias ib_a ib_b ibm ib0 ibp bias_ok vdd 0 bias_cgm
+Xbias ib_a ib_b ibm ib0 ibp ib_servo bias_ok vdd 0 bias_cgm
+XMS ib_servo ib_servo 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMA ib_a ib_a 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB ib_b ib_b 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -2,7 +2,7 @@
 
 pohquadtone is a 1 MHz quadrature sine source for the bias-control loop of a SKY130 optical-link
 modulator. Its I and Q tones drive the dither and the lock-in demodulator. It runs from 1.62 to 1.98 V
-over -20 to 85 °C and draws about 260 µA at typical.
+over -20 to 85 °C and draws about 270 µA at typical.
 
 The core is the single-VDGA quadrature oscillator of Channumsin and Tangsrirat ("Compact electronically
 tunable quadrature oscillator using single voltage differencing gain amplifier (VDGA) and all grounded
@@ -66,42 +66,64 @@ it also moves the I/Q ratio, so out_q must see no more than the 0.1 pF that ever
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/pohquadtone.toml` on the schematic
-netlists (transistors, kit devices, estimated wire loads, no extracted layout). None comes from the
-model, which is not built yet. The osc bench searches each corner's code at 27 °C and 1.8 V, then runs
-160 µs from a 1 µs supply ramp at the corner's supply and temperature; figures are taken on the last
-20 settled cycles. Corners: tt (1.8 V, 27 °C), slow_cold (ss, high R and C, 1.62 V, −20 °C) and
-fast_hot (ff, low R and C, 1.98 V, 85 °C).
+Every figure below comes from one whole run of `signoff run signoff/pohquadtone.toml`, with qosc_core
+simulated from its C-only extraction (Magic) and the other blocks as schematics with estimated wire
+loads between blocks. None comes from the model, which is not built yet. The osc bench searches each
+corner's code at 27 °C and 1.8 V, then runs 160 µs from a 1 µs supply ramp at the corner's supply and
+temperature; figures are taken on the last 20 settled cycles. Corners: tt (1.8 V, 27 °C), slow_cold (ss,
+high R and C, 1.62 V, −20 °C) and fast_hot (ff, low R and C, 1.98 V, 85 °C).
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | oscillating and amplitude-locked (osc.running) | 1 | 1 | 1 | 1 |
-| code chosen (osc.code) | | 3 | 0 | 6 |
-| frequency (osc.freq_mhz) | 0.92 to 1.08 MHz | 0.976 | 0.997 | 1.049 |
-| untrimmed frequency, code 3 at 27 °C and 1.8 V (trim.freq_untrimmed_mhz) | reported | 0.975 | 0.763 | 1.295 |
-| lag of Q behind I (osc.phase_deg) | 87 to 93° | 89.23 | 89.17 | 89.04 |
-| THD of I (osc.thd_i_pct) | at most 1 %, stretch 0.3 % | 0.221 | 0.228 | 0.264 |
-| THD of Q (osc.thd_q_pct) | at most 1 %, stretch 0.3 % | 0.129 | 0.212 | 0.117 |
-| Q amplitude (osc.amp_q_mvpp) | 80 to 120 mVpp | 100.2 | 103.1 | 97.9 |
-| I amplitude (osc.amp_i_mvpp) | | 96.2 | 104.4 | 89.5 |
-| I over Q (osc.iq_ratio_db) | stretch ±0.5 dB | −0.34 | +0.13 | −0.78 |
-| start-up to ±10 % of final (osc.t_start_us) | at most 80 µs | 28.5 | 56.8 | 17.2 |
-| supply current (osc.idd_ua) | at most 300 µA at tt | 259.5 | 165.3 | 454.2 |
-| trimmed frequency at −20 and 85 °C, 1.62 and 1.98 V (trim.freq_mhz) | 0.92 to 1.08 MHz | 0.940 to 0.992 | 0.996 to 1.053 | 0.995 to 1.049 |
-| agc_amp phase margin (opamp_loop.pm_deg) | at least 60° | 89.4 | 91.6 | 87.4 |
-| bias start-up (bias_start.t_start_us) | at most 10 µs | 1.25 | 1.23 | 1.26 |
-| bias reference current (bias_start.iref_ua) | at least 2 µA | 10.2 | 6.9 | 16.8 |
+| code chosen (osc.code) | | 3 | 0 | 7 |
+| frequency (osc.freq_mhz) | 0.92 to 1.08 MHz | 0.988 | 0.993 | 1.011 |
+| untrimmed frequency, code 3 at 27 °C and 1.8 V (trim.freq_untrimmed_mhz) | reported | 0.985 | 0.780 | 1.294 |
+| trimmed frequency at −20 and 85 °C, 1.62 and 1.98 V (trim.freq_mhz) | 0.92 to 1.08 MHz | 0.954 to 1.004 | 0.993 to 1.043 | 0.962 to 1.011 |
+| lag of Q behind I (osc.phase_deg) | 87 to 93° | 88.86 | 88.69 | 88.80 |
+| THD of I (osc.thd_i_pct) | at most 1 %, stretch 0.3 % | 0.101 | 0.193 | 0.094 |
+| THD of Q (osc.thd_q_pct) | at most 1 %, stretch 0.3 % | 0.097 | 0.173 | 0.083 |
+| Q amplitude (osc.amp_q_mvpp) | 80 to 120 mVpp | 101.3 | 102.0 | 100.7 |
+| I amplitude (osc.amp_i_mvpp) | | 95.3 | 100.8 | 90.3 |
+| I over Q (osc.iq_ratio_db) | stretch ±0.5 dB | −0.53 | −0.09 | −0.95 |
+| start-up to ±10 % of final (osc.t_start_us) | at most 80 µs | 40.0 | 14.0 | 33.8 |
+| supply current (osc.idd_ua) | at most 300 µA at tt | 267.6 | 175.8 | 467.5 |
+| overshoot after a +5 mV step of vref_amp (vref_step.overshoot_pct) | at most 25 % | 9.2 | 16.3 | 22.6 |
+| recovery after fsel steps from 3 to 4 while locked (code_step.recovery_us) | at most 80 µs | 4.0 | 4.9 | 5.8 |
+| start-up with the integrator charged to the supply (preset.t_start_us) | at most 80 µs | 67.8 | 80.9 | 51.4 |
+| agc_amp phase margin (opamp_loop.pm_deg) | at least 60° | 88.4 | 88.5 | 88.5 |
+| bias start-up (bias_start.t_start_us) | at most 10 µs | 1.28 | 1.24 | 1.31 |
+| bias reference current (bias_start.iref_ua) | at least 2 µA | 10.18 | 7.03 | 16.55 |
 
-Over the eight fixed-seed mismatch samples at tt, every sample oscillates and locks. The phase stays
-within 89.05 to 89.28°, the Q amplitude within 84.3 to 112.9 mVpp and the start-up within 22.6 to
-62.9 µs, while Q's DC offset spreads from −25.8 to +44.7 mV. The I over Q ratio misses its stretch
-row at fast_hot, which gates nothing. The run's verdict is SIGNOFF OPEN, because the model's frequency
-row and the parts that are not built yet (the model, the drawn core, the planted faults and the
+The opamp_loop figures come from a rerun of that bench alone after its deck was brought up to
+bias_cgm's present port list. Eight fixed-seed mismatch samples run at every corner, and every sample
+oscillates and locks:
+
+| over the eight samples | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Q amplitude, mVpp (limit 80 to 120) | 97.3 to 105.6 | 97.9 to 106.2 | 96.1 to 106.0 |
+| σ of the Q amplitude, mVpp | 2.83 | 2.82 | 3.04 |
+| lag of Q behind I, ° (limit 87 to 93) | 88.79 to 88.87 | 88.58 to 88.69 | 88.75 to 88.82 |
+| start-up, µs (limit 80) | 33.5 to 49.8 | 8.9 to 37.3 | 36.7 to 56.5 |
+| Q offset from vmid (osc.q_offset_mv) | −2.5 to +1.4 | −2.5 to +2.3 | −2.5 to +1.2 |
+| I offset from vmid (osc.i_offset_mv) | −23.5 to +7.7 | −27.7 to +6.8 | −20.5 to +9.2 |
+| THD of I, % | 0.080 to 0.257 | 0.142 to 0.493 | 0.089 to 0.190 |
+
+The drawn core passes its own sign-off, `signoff run signoff/qosc_core.toml`: zero DRC errors in
+KLayout's deck and in Magic's full rules, an LVS match, 83,606 µm², and a core lag of 89.02, 88.90 and
+88.94° at tt, slow_cold and fast_hot, corrected for the growth of the measured cycles. Its planted
+fault (one input unit of gmA wired to the wrong side) is caught by LVS.
+
+The I over Q ratio misses its stretch row at tt and fast_hot, which gates nothing. The verdict of the
+whole-circuit run is SIGNOFF OPEN, because the model's frequency row, the start-up with the integrator
+charged at slow_cold and the parts that are not built yet (the model, the circuit faults and the
 datasheet) stand in signoff/pending, with the open design points.
 
 ![I and Q at tt](doc/plots/iq_tt.png)
 
 The plot shows the tt run of the table: the whole record from the supply ramp, and the last five cycles.
+
+![qosc_core layout](doc/plots/qosc_core_layout.png)
 
 ## Getting started
 
