@@ -54,6 +54,29 @@ def at_vgs(device, length, vgs, corner="tt"):
     return _interpolate(points, "vgs", vgs, ["gm_id", "id_per_um", "gm_gds", "ft_hz", "vdsat"])
 
 
+def at_current(device, width, length, drain_current, corner="tt"):
+    """Operating point of a W by L device at a drain current (A), with vgs.
+
+    A length beyond the swept ones is taken at the longest swept L below it, at equal W/L.
+    """
+    swept = lengths(device, corner)
+    shorter = [value for value in swept if value <= length]
+    if not shorter:
+        raise ValueError(f"L = {length} um is shorter than every swept L of {device}")
+    table_length = shorter[-1]
+    density = drain_current / (width * table_length / length)
+    low, high = 0.05, 1.6
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if at_vgs(device, table_length, middle, corner)["id_per_um"] < density:
+            low = middle
+        else:
+            high = middle
+    point = at_vgs(device, table_length, 0.5 * (low + high), corner)
+    point["vgs"] = 0.5 * (low + high)
+    return point
+
+
 def width_for(device, length, gm_id, drain_current, corner="tt"):
     """Width in um that carries drain_current (A) at the given gm/ID."""
     return drain_current / at_gm_id(device, length, gm_id, corner)["id_per_um"]

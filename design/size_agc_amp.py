@@ -3,7 +3,7 @@
 
 import math
 
-from gmid import at_gm_id, lengths
+from gmid import at_current
 
 UNIT_OHM = 5345.0
 MIM_UNIT_F = 0.9e-12
@@ -48,31 +48,12 @@ ROLES = [
 ]
 
 
-def point(device, width, length, current, corner="tt"):
-    """Operating point at any L, with devices longer than the tables scaled to their longest L."""
-    table_length = min(lengths(device, corner), key=lambda value: abs(value - min(length, 4.0)))
-    density = current / (width * table_length / length)
-    low, high = 2.0, 30.0
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        try:
-            found = at_gm_id(device, table_length, middle, corner)
-        except ValueError:
-            high = middle
-            continue
-        if found["id_per_um"] > density:
-            low = middle
-        else:
-            high = middle
-    return at_gm_id(device, table_length, low, corner)
-
-
 def main():
     print("sizing agc_amp at tt")
     print(f"{'role':16s} {'device':14s} {'W':>6s} {'L':>5s} {'gm/ID':>6s} {'VGS':>6s} {'VDSAT':>6s}")
     points = {}
     for role, device, width, length, current in ROLES:
-        found = point(device, width, length, current)
+        found = at_current(device, width, length, current)
         points[role] = found
         print(f"{role:16s} {device:14s} {width:6.2f} {length:5.2f} {found['gm_id']:6.1f} {found['vgs']:6.3f} "
               f"{found['vdsat']:6.3f}")
@@ -106,10 +87,10 @@ def main():
     for corner, below in VREP_BELOW_VDD.items():
         vdd = {"slow_cold": 1.62, "tt": 1.8, "fast_hot": 1.98}[corner]
         scale = BIAS_SCALE[corner]
-        integral = point("nfet_01v8", 8, 8, scale * INTEGRAL_TAIL / 2, corner)
-        mirror = point("pfet_01v8_lvt", 4, 16, scale * INTEGRAL_TAIL / 2, corner)
-        error = point("nfet_01v8_lvt", 4, 1, scale * 0.5e-6, corner)
-        load = point("pfet_01v8_lvt", 4, 1, scale * 0.5e-6, corner)
+        integral = at_current("nfet_01v8", 8, 8, scale * INTEGRAL_TAIL / 2, corner)
+        mirror = at_current("pfet_01v8_lvt", 4, 16, scale * INTEGRAL_TAIL / 2, corner)
+        error = at_current("nfet_01v8_lvt", 4, 1, scale * 0.5e-6, corner)
+        load = at_current("pfet_01v8_lvt", 4, 1, scale * 0.5e-6, corner)
         inputs = vdd - below
         rows = [
             ("integral pair", (vdd - mirror["vgs"]) - (inputs - integral["vgs"]), integral["vdsat"]),

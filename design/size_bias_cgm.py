@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gmid import at_gm_id, at_vgs, lengths  # noqa: E402
+from gmid import at_current, at_gm_id, at_vgs  # noqa: E402
 
 # resistor unit and its temperature coefficient
 R_UNIT = 5345.0
@@ -55,21 +55,6 @@ def solve_core(corner):
     diode = at_vgs("nfet_01v8", L_CORE, vgs, corner)
     wide = at_vgs("nfet_01v8", L_CORE, vgs - drop, corner)
     return vgs, drop, diode, wide
-
-
-def vgs_at(device, width, length, current, corner):
-    """|VGS| at a drain current; a length beyond the tables is taken at equal W/L."""
-    swept = lengths(device, corner)
-    table_length = length if length in swept else max(value for value in swept if value <= length)
-    density = current / (width * table_length / length)
-    low, high = 0.05, 1.6
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if at_vgs(device, table_length, middle, corner)["id_per_um"] < density:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high), at_vgs(device, table_length, 0.5 * (low + high), corner)["vdsat"]
 
 
 def device_line(name, device, width, length, fingers, point):
@@ -124,10 +109,11 @@ def main():
     vdsat_wide = at_gm_id("nfet_01v8", L_CORE, wide["gm_id"], "slow_cold")["vdsat"]
     # cascode bias: the gate diode sets vdd minus its VSG, each cascode adds its own VSG back
     current_slow = I_REF * scale
-    gate_vsg, _ = vgs_at(P_DEVICE, GATE_DIODE[0], GATE_DIODE[1], GATE_DIODE[2] * scale, "slow_cold")
-    cascode_vsg, cascode_vdsat = vgs_at(P_DEVICE, 32.0, CASCODE_L, current_slow, "slow_cold")
+    gate_vsg = at_current(P_DEVICE, GATE_DIODE[0], GATE_DIODE[1], GATE_DIODE[2] * scale, "slow_cold")["vgs"]
+    cascode = at_current(P_DEVICE, 32.0, CASCODE_L, current_slow, "slow_cold")
+    cascode_vsg, cascode_vdsat = cascode["vgs"], cascode["vdsat"]
     mirror_vsd = gate_vsg - cascode_vsg
-    n_cascode_vgs, _ = vgs_at("nfet_01v8_lvt", N_CASCODE[0], N_CASCODE[1], current_slow, "slow_cold")
+    n_cascode_vgs = at_current("nfet_01v8_lvt", N_CASCODE[0], N_CASCODE[1], current_slow, "slow_cold")["vgs"]
     rows = [
         ("M3/M4", mirror_vsd, p_slow["vdsat"]),
         ("M4C", VDD_SLOW - mirror_vsd - vgs_diode["vgs"], cascode_vdsat),

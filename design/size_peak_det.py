@@ -3,7 +3,7 @@
 
 import math
 
-from gmid import at_gm_id, lengths
+from gmid import at_current
 
 UNIT_OHM = 5345.0
 LOAD_UNITS = 48
@@ -34,25 +34,6 @@ ROLES = [
 ]
 
 
-def point(device, width, length, current, corner="tt"):
-    """Operating point at any L, with devices longer than the tables scaled to their longest L."""
-    table_length = min(lengths(device, corner), key=lambda value: abs(value - min(length, 4.0)))
-    density = current / (width * table_length / length)
-    low, high = 2.0, 30.0
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        try:
-            found = at_gm_id(device, table_length, middle, corner)
-        except ValueError:
-            high = middle
-            continue
-        if found["id_per_um"] > density:
-            low = middle
-        else:
-            high = middle
-    return at_gm_id(device, table_length, low, corner)
-
-
 def sigma_vt(device, width, length):
     return AVT[device] / math.sqrt(width * length)
 
@@ -62,7 +43,7 @@ def main():
     print(f"{'role':14s} {'device':14s} {'W':>6s} {'L':>5s} {'gm/ID':>6s} {'VGS':>6s} {'VDSAT':>6s} {'sVT mV':>7s}")
     points = {}
     for role, device, width, length, current in ROLES:
-        found = point(device, width, length, current)
+        found = at_current(device, width, length, current)
         points[role] = found
         print(f"{role:14s} {device:14s} {width:6.2f} {length:5.2f} {found['gm_id']:6.1f} {found['vgs']:6.3f} "
               f"{found['vdsat']:6.3f} {sigma_vt(device, width, length):7.2f}")
@@ -106,8 +87,8 @@ def main():
          * sigma_vt("nfet_01v8", 0.42, 8) / KD),
     ]
     # agc_amp integral pair and mirror, at vdet
-    pair = point("nfet_01v8", 8, 8, 16e-9)
-    mirror = point("pfet_01v8_lvt", 4, 16, 16e-9)
+    pair = at_current("nfet_01v8", 8, 8, 16e-9)
+    mirror = at_current("pfet_01v8_lvt", 4, 16, 16e-9)
     terms += [
         ("agc_amp MI1/MI2", math.sqrt(2) * sigma_vt("nfet_01v8", 8, 8) / KD),
         ("agc_amp MI3/MI4", math.sqrt(2) * sigma_vt("pfet_01v8_lvt", 4, 16) * mirror["gm_id"] / pair["gm_id"] / KD),

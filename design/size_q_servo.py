@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gmid import at_vgs, lengths  # noqa: E402
+from gmid import at_current  # noqa: E402
 
 # bias: one quarter finger of bias_cgm's 5 uA unit
 IB = 5e-6 / 16
@@ -41,28 +41,11 @@ DEVICES = [
 ]
 
 
-def operating_point(device, width, length, current, corner):
-    """VGS, gm/ID and VDSAT at a drain current; a length beyond the tables is scaled at equal W/L."""
-    swept = lengths(device, corner)
-    table_length = length if length in swept else max(value for value in swept if value <= length)
-    density = current / (width * table_length / length)
-    low, high = 0.05, 1.6
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if at_vgs(device, table_length, middle, corner)["id_per_um"] < density:
-            low = middle
-        else:
-            high = middle
-    point = at_vgs(device, table_length, 0.5 * (low + high), corner)
-    point["vgs"] = 0.5 * (low + high)
-    return point
-
-
 def main():
     print("operating points at tt")
     points = {}
     for name, device, width, length, current in DEVICES:
-        point = operating_point(device, width, length, current, "tt")
+        point = at_current(device, width, length, current, "tt")
         points[name] = point
         print(f"  {name:<10} {device:<14} W={width:4.1f} L={length:4.1f} I={current * 1e9:6.0f} nA "
               f"gm/ID={point['gm_id']:5.1f} VGS={point['vgs']:.3f} VDSAT={point['vdsat']:.3f}")
@@ -93,7 +76,7 @@ def main():
 
     print("\nheadroom at slow_cold, vdd = 1.62 V, vmid = 0.81 V, vint at vmid")
     vdd, vmid = 1.62, 0.81
-    cold = {name: operating_point(device, width, length, current, "slow_cold")
+    cold = {name: at_current(device, width, length, current, "slow_cold")
             for name, device, width, length, current in DEVICES}
     tail = vmid - cold["XM1/XM2"]["vgs"]
     cascode_source = vmid - cold["XM1C/XM2C"]["vgs"]

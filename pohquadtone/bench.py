@@ -142,23 +142,8 @@ wrdata {run.name}.txt {names} i(Vmeter)
 
 
 def simulate(environment, run):
-    """Run one deck in its own folder and return its waveforms by node name."""
-    folder = environment.folder / run.name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{run.name}.sp").write_text(deck(environment, run))
-    log = folder / f"{run.name}.log"
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", f"{run.name}.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "simulation(s) aborted" in text:
-        raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}); see {log}")
-    names = run.saves + run.probes + ["idd"]
-    try:
-        waves = measure.read_wrdata(folder / f"{run.name}.txt", names)
-    except measure.MeasurementError as error:
-        raise BenchError(f"{run.name}: {error}") from error
-    return waves
+    """Run one whole-circuit deck in its own folder and return its waveforms by node name."""
+    return run_deck(environment, run.name, deck(environment, run), run.saves + run.probes + ["idd"])
 
 
 def short_frequency(environment, code, vdd, temp, name):

@@ -33,3 +33,16 @@ def test_outside_the_sweep_fails(length):
 def test_missing_table_fails():
     with pytest.raises(FileNotFoundError):
         gmid.load("nfet_01v8", "nokit_corner")
+
+
+def test_at_current_returns_the_asked_current():
+    # a 4 um by 1 um nfet at 10 uA must carry 10 uA at the gate voltage found
+    point = gmid.at_current("nfet_01v8", 4.0, 1.0, 10e-6)
+    assert abs(point["id_per_um"] * 4.0 - 10e-6) / 10e-6 < 1e-3
+    # twice the current needs a higher gate voltage
+    assert gmid.at_current("nfet_01v8", 4.0, 1.0, 20e-6)["vgs"] > point["vgs"]
+
+
+def test_at_current_below_the_swept_lengths_fails():
+    with pytest.raises(ValueError):
+        gmid.at_current("nfet_01v8", 4.0, 0.01, 10e-6)
