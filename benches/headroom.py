@@ -23,7 +23,8 @@ ROLES = {
     "bias_cgm": [(r"xmst|xmi[12][pn]|xmk2?|xms", "start-up and sense")],
     "ag_gm": [(r"xmb[23][b-d]", "series stack")],
     "ag_gm2": [(r"xmb[23][b-d]", "series stack")],
-    "agc_error": [(r"xmi6", "series stack"), (r"xmf(7|13)", "dead-zone threshold")],
+    "agc_error": [(r"xmi[67]", "series stack"), (r"xmf(7|13)", "dead-zone threshold")],
+    "agc_ref": [(r"xmr[34]", "series stack")],
 }
 
 

@@ -87,10 +87,10 @@ Runs named "whole run" are ``signoff run signoff/pohquadtone.toml`` on the extra
        spread of 1.88:1 (1.368 MHz with ss and low R and C, 0.727 MHz with ff and high R and C), and
        every combination trimmed to within 4.1 percent of 1.00 MHz. Where the amplitude loop locked, the
        held code stayed between 0.937 and 1.064 MHz over -20 to 85 C and 1.62 to 1.98 V.
-     - trim.freq_mhz and trim.freq_untrimmed_mhz (corners). The passives-against-transistors crossings
-       are development runs outside CI. Two of them failed in the amplitude loop before it was reworked
-       and lock since (see the design failure notes); the crossings are listed as pending until every
-       block has been run there.
+     - trim.freq_mhz and trim.freq_untrimmed_mhz (corners). The crossings are development runs outside
+       CI (make crossings: osc on the extracted core, opamp_loop, bias_start and ag_gm_op). Every block
+       bench passes at all four. The whole circuit locks at 83.1 to 102.7 mVpp at three of them, but at
+       ss with low R and C, 85 C and 1.62 V, Q settles at 60.0 mVpp, which is listed as pending.
    * - C2
      - A 2.5 pF load on out_q adds to C2 at the slow corner, where no lower code is left.
      - serious
@@ -155,10 +155,11 @@ Runs named "whole run" are ``signoff run signoff/pohquadtone.toml`` on the extra
      - The frequency at the held code moved +4.0 percent from 1.62 to 1.98 V at tt, twice the plan.
      - serious
      - bias_cgm is cascoded (its reference now moves 0.55 percent over the supply span), and the code
-       search aims at 1.00 MHz divided by one plus the mean held drift. The held window at tt is -2.95
-       to +1.38 percent on the schematic. The remaining share is in ag_gm, whose tails see vmid through
-       the pair's sources. Cascoded tails halved it in a copy of the cell, but they are not taken,
-       because their headroom at slow_cold is not shown, so the plan's 1.5 percent is not met.
+       search aims at 1.00 MHz divided by one plus the mean held drift. The held window at tt is -3.1
+       to +2.0 percent on the extracted core (whole run). The remaining share is in ag_gm, whose tails
+       see vmid through the pair's sources. Cascoded tails halved it in a copy of the cell, but they are
+       not taken, because their headroom at slow_cold is not shown, so the plan's 1.5 percent is not
+       met. The freq row is met at every corner.
      - trim.freq_mhz at -20 and 85 C, 1.62 and 1.98 V on the extraction (corners); bias_vdd block bench.
    * - P2
      - A type-2 loop with a damping ratio of 0.4 overshoots 36 percent, not 25.
