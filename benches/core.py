@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pohquadtone import bench, measure  # noqa: E402
 
-# bench bias per corner, the reference current of bias_cgm at that corner (bias_start.iref_ua)
+# Bench bias per corner, bias_cgm's reference current (bias_start.iref_ua) before its cascodes were added.
+# The cascoded reference gives 10.18, 7.03 and 16.55 uA (whole run), within 2 percent of these.
 BIAS_UA = {"tt": 10.2, "slow_cold": 6.9, "fast_hot": 16.8}
 STOP_US = 60.0
 KICK_US = 2.0
