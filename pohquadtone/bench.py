@@ -208,6 +208,15 @@ def run_command(main, name):
 
 def run_deck(environment, name, text, names):
     """Run a deck written by the caller in its own folder and return the wrdata vectors `names`."""
+    folder = run_deck_only(environment, name, text)
+    try:
+        return measure.read_wrdata(folder / f"{name}.txt", names)
+    except measure.MeasurementError as error:
+        raise BenchError(f"{name}: {error}") from error
+
+
+def run_deck_only(environment, name, text):
+    """Run a deck written by the caller in its own folder, which is returned for the caller to read."""
     folder = environment.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
@@ -216,7 +225,4 @@ def run_deck(environment, name, text, names):
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0 or "simulation(s) aborted" in log.read_text(errors="replace"):
         raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}); see {log}")
-    try:
-        return measure.read_wrdata(folder / f"{name}.txt", names)
-    except measure.MeasurementError as error:
-        raise BenchError(f"{name}: {error}") from error
+    return folder
