@@ -3,8 +3,9 @@ PYTHON ?= python3
 CONFIG := signoff/pohquadtone.toml
 CORE_CONFIG := signoff/qosc_core.toml
 OSC_RUN := build/signoff/pohquadtone.sim.osc/spec/osc/tt/osc_main
+NOISE_RUN := build/signoff/noise_phase
 
-.PHONY: all tables sizing sim blocks crossings headroom layout test pytest signoff clean
+.PHONY: all tables sizing sim blocks crossings headroom phase-noise layout test pytest signoff clean
 
 all: sim
 
@@ -31,6 +32,10 @@ crossings: layout
 
 headroom: layout
 	signoff sim benches/crossings.toml headroom --corner slow_cold --schematic --out build/headroom
+
+phase-noise: layout
+	signoff sim benches/noise.toml phase_noise --corner tt,slow_cold,fast_hot --out $(NOISE_RUN) -j 2
+	$(PYTHON) benches/phase_noise_table.py $(NOISE_RUN) doc/phase_noise.csv
 
 layout:
 	$(PYTHON) layout/qosc_core.py

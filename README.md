@@ -153,6 +153,7 @@ Other targets:
 | `make blocks` | runs the block testbenches in benches/blocks at tt |
 | `make crossings` | runs the whole circuit and the shortest block benches at the crossings of the specification's ranges |
 | `make headroom` | lists the saturation margin of every MOSFET on settled cycles at slow_cold |
+| `make phase-noise` | estimates the core's phase noise from .noise of the extracted qosc_core at tt, slow_cold and fast_hot and writes doc/phase_noise.csv (see doc/phase_noise.rst) |
 
 ## Repository
 
@@ -160,9 +161,9 @@ Other targets:
 |---|---|
 | cells | one SPICE subcircuit a block, and the estimated wire loads between blocks in pohquadtone_wl.spice |
 | layout | the gdstk script that draws qosc_core, and the script for its picture |
-| benches | the sign-off benches (osc, trim, vref_step, code_step, preset, opamp_loop, bias_start, core), block testbenches, the crossing configuration and the headroom bench |
+| benches | the sign-off benches (osc, trim, vref_step, code_step, preset, opamp_loop, bias_start, core), block testbenches, the crossing configuration, the headroom bench and the phase-noise bench with its configuration |
 | design | gm/ID sweep, tables and one sizing script a block |
-| pohquadtone | measurement package (frequency, phase, THD, amplitude, envelope settling) and the whole-circuit bench runner |
+| pohquadtone | measurement package (frequency, phase, THD, amplitude, envelope settling, noise densities and the phase-noise estimate) and the whole-circuit bench runner |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | pytest cases; synthetic inputs in tests/cases; the planted layout fault in tests/faults |
-| doc | design review table and design failure notes |
+| doc | design review table, design failure notes and the phase-noise estimate |
