@@ -48,7 +48,8 @@ Flicker noise reaches the carrier through the DC value of the ISF, c0/2, which i
 sine. The table therefore gives the 1/f² value at 1 and 10 kHz, the 1/f corner of each node's current
 noise (fitted as white + K/f up to 3 MHz), and the largest c0/2 for which the 1/f³ region stays below
 1 kHz. The 1/f³ corner is f_c·c0², so the 1 kHz figure holds only while c0/2 stays under that value.
-The ISF's DC value has not been computed from the waveforms.
+The ISF's DC value has not been computed from the waveforms. Flicker noise that moves the cells' gm, and
+so the frequency directly, is a second 1/f³ path that this method does not see.
 
 Running it
 ----------
