@@ -3,8 +3,10 @@ PYTHON ?= python3
 CONFIG := signoff/pohquadtone.toml
 CORE_CONFIG := signoff/qosc_core.toml
 OSC_RUN := build/signoff/pohquadtone.sim.osc/spec/osc/tt/osc_main
+RUN ?= build/signoff/pohquadtone
+CORE_RUN ?= build/signoff/qosc_core
 
-.PHONY: all tables sizing sim blocks crossings headroom layout test pytest signoff clean
+.PHONY: all tables sizing sim blocks crossings headroom layout datasheet test pytest signoff clean
 
 all: sim
 
@@ -34,6 +36,12 @@ headroom: layout
 
 layout:
 	$(PYTHON) layout/qosc_core.py
+
+datasheet:
+	$(PYTHON) doc/make_tables.py $(RUN) $(CORE_RUN) --readme README.md
+	$(PYTHON) doc/plot_block_diagram.py
+	$(PYTHON) doc/plot_curves.py $(RUN)
+	$(PYTHON) benches/plot_iq.py $(RUN)/spec/osc/tt/osc_main/osc_main.txt doc/plots/iq_tt.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,277 @@
+pohquadtone datasheet
+=====================
+
+pohquadtone is a 1 MHz quadrature sine source for SKY130 at 1.8 V. It gives two tones about a mid-rail
+that you supply, I on out_i and Q on out_q, with Q lagging I by 90°. Q is held at 100 mVpp by an
+amplitude loop, and a static 3-bit code trims the frequency once for each process corner. The core is
+the single-VDGA quadrature oscillator of Channumsin and Tangsrirat ("Compact electronically tunable
+quadrature oscillator using single voltage differencing gain amplifier (VDGA) and all grounded passive
+elements"), with one grounded resistor and two grounded capacitor arrays. The IP contains no logic and
+no clock.
+
+Block diagram
+-------------
+
+.. figure:: plots/block_diagram.png
+   :width: 100%
+
+   Blocks and their internal signals. Drawn by doc/plot_block_diagram.py.
+
+The VDGA drives three nodes. gmA turns w − x into a current into z, which carries R1 and C1 to vmid.
+gmB senses z against vmid and drives x, which carries C2, and a matched second output of gmB drives w,
+where gmC in unity feedback is the load. The circuit obeys these relations:
+
+============================  =====================================
+oscillation                   gmC = gmA·gmB·R1
+frequency                     ω0 = sqrt(gmA·gmB / (C1·C2))
+I over Q                      vw/vx = jω0·C2/gmC
+============================  =====================================
+
+Because ω0·C equals gm at lock, neither the oscillation condition nor the I/Q ratio depends on C, so
+the frequency code leaves both unchanged. bias_cgm sets gmA and gmB with a constant-gm reference built
+on the same res_high_po unit as R1, so gm·R1 is a ratio of like resistors. The amplitude loop sets gmC.
+peak_det compares the peak-to-peak of Q with twice vref_amp − vmid, agc_amp integrates the difference
+into vctl, and vtoi turns vctl into gmC's bias current within a clamped window. q_servo holds the mean
+of out_q at vmid with a slow correction current into w.
+
+Pins
+----
+
+=====================  =========  ===============================================================
+Pin                    Direction  Description
+=====================  =========  ===============================================================
+vdd                    supply     1.62 to 1.98 V
+vss                    ground
+vmid                   input      Mid-rail, vdd/2, from the host. It is the return of R1, both
+                                  capacitor arrays and every reference input.
+vref_amp               input      Amplitude reference, vmid + 50 mV for 100 mVpp on Q
+fsel2, fsel1, fsel0    input      Static CMOS frequency code, 0 selects the smallest capacitance
+out_i                  output     I (node w), source impedance 1/gmC, about 16 kΩ
+out_q                  output     Q (node x), high impedance, part of C2
+=====================  =========  ===============================================================
+
+Operating conditions
+--------------------
+
+===========================  =====================================================================
+Condition                    Value
+===========================  =====================================================================
+Supply (vdd)                 1.62 to 1.98 V, ramped from zero in 1 µs or more
+Temperature                  −20 to 85 °C
+vmid                         vdd/2 from the host, through at most 100 Ω
+vref_amp                     vmid + 50 mV, through at most 1 kΩ
+fsel2 to fsel0               vss or vdd, static while the tones are used
+Load on out_i                0.1 pF at most, capacitive
+Load on out_q                0.1 pF at most, capacitive
+===========================  =====================================================================
+
+The testbenches drive the pins exactly as the table allows. vdd ramps through 1 Ω, vmid is driven
+through 100 Ω, vref_amp through 1 kΩ and each fsel bit through 1 kΩ, and out_i and out_q each carry
+0.1 pF to vss as the gate of the next stage.
+
+Every figure below comes from three corners. The code is chosen at each corner's process, at 27 °C
+and 1.8 V, and then held.
+
+============  =======  ======  ======  ======================
+Corner        Process  vdd     Temp    res_high_po and MIM
+============  =======  ======  ======  ======================
+tt            tt       1.8 V   27 °C   typical
+slow_cold     ss       1.62 V  −20 °C  high
+fast_hot      ff       1.98 V  85 °C   low
+============  =======  ======  ======  ======================
+
+Electrical characteristics
+--------------------------
+
+The table is written by doc/make_tables.py from one whole run of ``signoff run
+signoff/pohquadtone.toml`` and one of ``signoff run signoff/qosc_core.toml``. The Run column names the
+testbench and the configuration. In the Netlist column, "extracted core" means that qosc_core was
+simulated from its C-only Magic extraction and the other blocks from their schematics with estimated
+wire loads between blocks. "schematic" means that the testbench contains no qosc_core. "model" marks
+the Python model of the core and the amplitude loop. Min and Max cover the three corners and, where
+the Over column says so, eight fixed-seed mismatch samples at each corner. Typ is tt without mismatch.
+A dash stands where tt itself is a sweep.
+
+The osc testbench searches the code at 27 °C and 1.8 V, then runs the whole circuit for 160 µs from
+the supply ramp at the corner's own supply and temperature, and measures on the last 20 settled cycles.
+The trim testbench holds the searched code and measures the frequency at −20 and 85 °C, 1.62 and
+1.98 V. The rows whose Limit is empty are reported and judged by no limit.
+
+.. include:: characteristics.rst
+
+Curves
+------
+
+.. figure:: plots/iq_tt.png
+   :width: 80%
+
+   I and Q about vmid at tt with code 3, the whole record from the supply ramp and the last five
+   cycles (osc testbench at tt, no mismatch, extracted core). Drawn by benches/plot_iq.py.
+
+.. figure:: plots/startup.png
+   :width: 80%
+
+   Peak-to-peak of Q in each cycle and vctl from the start of the supply ramp at the three corners
+   (osc testbench, no mismatch, extracted core). Dotted lines mark the start-up time of each corner
+   and the dashed line marks 80 µs. Drawn by doc/plot_curves.py.
+
+.. figure:: plots/freq_code.png
+   :width: 80%
+
+   Frequency against code at 27 °C and 1.8 V (code search runs of the osc and trim testbenches,
+   30 µs each, extracted core). Large points are the corners without mismatch and small points the
+   mismatch samples. Only the codes that the search visited are shown. The dashed line is the search
+   target and the grey band the frequency limit. Drawn by doc/plot_curves.py.
+
+.. figure:: plots/drift.png
+   :width: 90%
+
+   Frequency and Q amplitude at the held code against temperature at 1.62 V (squares) and 1.98 V
+   (circles), from the trim testbench (60 µs from the supply ramp, extracted core). Hollow points
+   are records whose envelope was still moving by more than 1 percent over the last ten cycles, so
+   their amplitude is not a settled figure. Diamonds are the settled amplitude of the osc testbench at
+   each corner's own supply and temperature. Drawn by doc/plot_curves.py.
+
+.. figure:: plots/spectrum.png
+   :width: 80%
+
+   Harmonics of I and Q at tt over the last 20 cycles of the osc testbench (extracted core). Lines
+   below about −110 dBc are at the numerical floor of a 20-cycle record. Drawn by doc/plot_curves.py,
+   which overlays the model's long spectrum when the model testbench has written it.
+
+.. figure:: plots/qosc_core_layout.png
+   :width: 70%
+
+   qosc_core as drawn by layout/qosc_core.py. Drawn by layout/plot_layout.py.
+
+The drawn core passes its own sign-off (``signoff run signoff/qosc_core.toml``, verdict PASS) with
+zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match, and an area of
+83,606 µm².
+
+Changes from the original circuit
+---------------------------------
+
+The source paper shows the oscillator in 0.35 µm CMOS at ±1.5 V with ideal passives, biased by three
+external currents, at 3.02 MHz (section 6 of the paper). pohquadtone keeps its topology and its three
+relations, and changes the parts below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 29 29
+
+   * - Part
+     - Original
+     - pohquadtone
+     - Reason
+   * - Supply
+     - ±1.5 V
+     - One 1.62 to 1.98 V supply, with vmid = vdd/2 from the host as the signal ground
+     - SKY130's 1.8 V devices. Every passive and reference returns to vmid.
+   * - Transconductor
+     - Arbel-Goldminz cell, n and p pairs in one stack, gm ≈ g1·g2/(g1 + g2) + g3·g4/(g3 + g4)
+     - ag_gm, a class-A nfet_01v8_lvt pair with split tails joined by res_high_po degeneration,
+       gm = 2/(Rdeg + 1/g1 + 1/g2), with cascoded p mirror outputs
+     - The complementary stack needs an n and a p VGS plus two VDSAT, about 1.65 V, which does not fit
+       1.62 V at slow_cold. The degeneration holds gmA's third harmonic under 0.15 % at 71 mV peak,
+       and keeps gm from expanding with amplitude, which would destabilise the amplitude loop.
+   * - Bias
+     - Three external currents of 10 µA
+     - bias_cgm, a constant-gm beta multiplier on res_high_po in strong inversion, for gmA and gmB
+     - gm follows 1/R, so gm·R1 is a ratio of like resistors. A strong-inversion reference with
+       moderate-inversion transconductors cancels most of the resistor's temperature drift.
+   * - R1
+     - 5.3 kΩ, ideal
+     - About 15.9 kΩ, three res_high_po units of W 1.41 µm and L 22 µm
+     - gm·R1 near 1 at 63 µS for 1 MHz with about 10 pF, from the same unit as the degeneration and
+       the bias resistor.
+   * - C1 and C2
+     - 10 pF each, ideal
+     - Two cap_array blocks of 20 µm cap_mim_m3_1 units, 8 fixed and 1, 2 and 4 switched, interleaved
+       unit by unit
+     - The code switches both arrays together so C1/C2 stays fixed. Each bottom plate sits on vmid or
+       its switch, away from z and x, because it carries the extracted parasitic.
+   * - Amplitude control
+     - None in the simulations (section 3 of the paper calls for an AGC from other work)
+     - peak_det, agc_amp and vtoi set gmC so that Q is twice vref_amp − vmid peak-to-peak
+     - Without a loop the amplitude is set by clipping, which spoils the THD and the amplitude limit.
+   * - Frequency setting
+     - Bias currents
+     - fsel2 to fsel0
+     - The bias currents now track R1, so the frequency is trimmed by capacitance instead.
+   * - Q offset
+     - Not treated
+     - q_servo, a slow gm-C integrator on out_q that corrects through w
+     - Mismatch in the three transconductors moves the mean of Q by tens of mV, which the detector
+       would read as amplitude.
+
+How to use the IP
+-----------------
+
+Power-up
+~~~~~~~~
+
+Drive vmid and vref_amp from the host as vdd ramps, and hold the frequency code. Nothing else is
+needed, because the IP has no enable or reset pin. bias_ok is internal. bias_cgm asserts it once
+its reference current has started (bias_start testbench in the table), and until then vtoi holds
+gmC's bias at the bottom of its window, so the oscillator always starts with gain to spare whatever
+the state of vctl. Q first overshoots to about 1 Vpp and is then pulled down by the loop (see the
+start-up plot). Wait for the start-up time in the table before you use the tones. If the
+supply dips with agc_amp's integrator left charged, start-up takes longer, as the row for the charged
+integrator shows.
+
+Choosing the code
+~~~~~~~~~~~~~~~~~
+
+Choose the code once for each die at 27 °C and 1.8 V, with the outputs loaded as in your
+application, and then hold it. Measure the frequency of out_q at the codes near the expected one and
+keep the code nearest the search target, 1.00 MHz divided by one plus the mean held drift. The
+testbenches use a target of 1.0075 MHz, from a held drift of −2.9 to +1.4 percent at tt (constants in
+pohquadtone/bench.py), so that the window over temperature and supply is centred on 1.00 MHz. One code
+step moves the frequency by about 6 percent near code 7 and 9 percent near code 0 (code search runs in
+the frequency against code plot). You can change the code while the IP runs. The changeover switches
+tie an off unit's bottom plate to its top plate, so a code change does not step z or x, and the
+amplitude recovers within the time in the table.
+
+Amplitude and vref_amp
+~~~~~~~~~~~~~~~~~~~~~~
+
+The Q amplitude is about 2·(vref_amp − vmid) peak-to-peak. A +5 mV step of vref_amp moved Q by 10.8,
+10.8 and 8.8 mVpp at tt, slow_cold and fast_hot (vref_step testbench, extracted core), so any error
+in vref_amp − vmid reaches Q about twice over. Derive vref_amp from the same divider or reference as
+vmid, to avoid an offset between the two. The spread of the Q amplitude over the mismatch samples in
+the table comes mostly from the detector's own offsets, and it adds to your reference error. Only vref_amp at vmid + 50 and + 55 mV has been run.
+
+Loads
+~~~~~
+
+out_i and out_q are the oscillator's own nodes and are not buffered. Load each with at most 0.1 pF
+and no resistive path, and buffer them with a high-impedance stage of your own. out_i has a source
+impedance of about 16 kΩ. out_q is node x, so its load adds to C2. This lowers the frequency and
+moves the I/Q ratio, and the slow_cold corner already uses code 0, so no code is left to trim it
+out. A development run at ss with high R and C, −20 °C, 1.62 V and code 0 gave 0.999 MHz and +0.17 dB
+I/Q with 0.1 pF on out_q, and 0.881 MHz and +1.29 dB with 2.5 pF (design review, case C2). The mean
+of out_q is held near vmid by q_servo. The mean of out_i keeps gmA's offset, as the table shows, so
+couple I to the next stage in AC or sense it against its own mean.
+
+Not met and not built
+---------------------
+
+The whole-circuit run ends SIGNOFF OPEN. These items stand open in signoff/pending:
+
+* The Python model of the core and the amplitude loop and its model testbench are not built. The
+  model rows of the table read "not run", the model's frequency agreement (a binding row) is not
+  measured, and the long spectrum, the model lines on the frequency against code plot, the continuous
+  process sweep and the phase-noise estimate do not exist yet.
+* The two planted circuit faults are not built. The layout fault is planted and caught by LVS.
+* Start-up with agc_amp's integrator charged to the supply misses 80 µs at slow_cold (preset
+  testbench). No fix has been tried yet.
+* At ss with low R and C, 85 °C and 1.62 V (a crossing outside CI, ``make crossings``, code 7), Q
+  settles at 60.0 mVpp, below the 80 mVpp limit.
+* The frequency at the held code drifts −3.1 to +2.0 percent at tt over temperature and supply
+  (trim testbench), against the 1.5 percent planned. The frequency limit is still met at every
+  corner.
+* At slow_cold, ``make headroom`` finds devices in peak_det, bias_cgm and q_servo with less than
+  VDSAT + 50 mV of drain-source voltage.
+
+The I over Q stretch limit is missed at tt and fast_hot, and gates nothing. The Q amplitude at the held
+code over temperature and supply has no settled figure, because the trim testbench stops at 60 µs.

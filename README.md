@@ -66,58 +66,56 @@ it also moves the I/Q ratio, so out_q must see no more than the 0.1 pF that ever
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/pohquadtone.toml`, with qosc_core
-simulated from its C-only extraction (Magic) and the other blocks as schematics with estimated wire
-loads between blocks. None comes from the model, which is not built yet. The osc bench searches each
-corner's code at 27 °C and 1.8 V, then runs 160 µs from a 1 µs supply ramp at the corner's supply and
-temperature; figures are taken on the last 20 settled cycles. Corners: tt (1.8 V, 27 °C), slow_cold (ss,
-high R and C, 1.62 V, −20 °C) and fast_hot (ff, low R and C, 1.98 V, 85 °C).
+The table below is written by doc/make_tables.py from one whole run of `signoff run
+signoff/pohquadtone.toml` and one of `signoff run signoff/qosc_core.toml` (`make datasheet`). In the
+Netlist column, "extracted core" means qosc_core simulated from its C-only extraction (Magic) with the
+other blocks as schematics and estimated wire loads between blocks, and "schematic" a bench without
+qosc_core. None comes from the model, which is not built yet. The osc bench searches each corner's code
+at 27 °C and 1.8 V, then runs 160 µs from a 1 µs supply ramp at the corner's supply and temperature;
+figures are taken on the last 20 settled cycles. Corners: tt (1.8 V, 27 °C), slow_cold (ss, high R and
+C, 1.62 V, −20 °C) and fast_hot (ff, low R and C, 1.98 V, 85 °C). Min and Max cover the corners and,
+where the Over column says so, eight fixed-seed mismatch samples at each; Typ is tt without mismatch.
+doc/datasheet.rst gives the curves and how to use the IP.
 
-| figure | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| oscillating and amplitude-locked (osc.running) | 1 | 1 | 1 | 1 |
-| code chosen (osc.code) | | 3 | 0 | 7 |
-| frequency (osc.freq_mhz) | 0.92 to 1.08 MHz | 0.988 | 0.993 | 1.011 |
-| untrimmed frequency, code 3 at 27 °C and 1.8 V (trim.freq_untrimmed_mhz) | reported | 0.985 | 0.780 | 1.294 |
-| trimmed frequency at −20 and 85 °C, 1.62 and 1.98 V (trim.freq_mhz) | 0.92 to 1.08 MHz | 0.954 to 1.004 | 0.993 to 1.043 | 0.962 to 1.011 |
-| lag of Q behind I (osc.phase_deg) | 87 to 93° | 88.86 | 88.69 | 88.80 |
-| THD of I (osc.thd_i_pct) | at most 1 %, stretch 0.3 % | 0.101 | 0.193 | 0.094 |
-| THD of Q (osc.thd_q_pct) | at most 1 %, stretch 0.3 % | 0.097 | 0.173 | 0.083 |
-| Q amplitude (osc.amp_q_mvpp) | 80 to 120 mVpp | 101.3 | 102.0 | 100.7 |
-| I amplitude (osc.amp_i_mvpp) | | 95.3 | 100.8 | 90.3 |
-| I over Q (osc.iq_ratio_db) | stretch ±0.5 dB | −0.53 | −0.09 | −0.95 |
-| start-up to ±10 % of final (osc.t_start_us) | at most 80 µs | 40.0 | 14.0 | 33.8 |
-| supply current (osc.idd_ua) | at most 300 µA at tt | 267.6 | 175.8 | 467.5 |
-| overshoot after a +5 mV step of vref_amp (vref_step.overshoot_pct) | at most 25 % | 9.2 | 16.3 | 22.6 |
-| recovery after fsel steps from 3 to 4 while locked (code_step.recovery_us) | at most 80 µs | 4.0 | 4.9 | 5.8 |
-| start-up with the integrator charged to the supply (preset.t_start_us) | at most 80 µs | 67.8 | 80.9 | 51.4 |
-| agc_amp phase margin (opamp_loop.pm_deg) | at least 60° | 88.4 | 88.5 | 88.5 |
-| bias start-up (bias_start.t_start_us) | at most 10 µs | 1.28 | 1.24 | 1.31 |
-| bias reference current (bias_start.iref_ua) | at least 2 µA | 10.18 | 7.03 | 16.55 |
-
-The opamp_loop figures come from a rerun of that bench alone after its deck was brought up to
-bias_cgm's present port list. Eight fixed-seed mismatch samples run at every corner, and every sample
-oscillates and locks:
-
-| over the eight samples | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| Q amplitude, mVpp (limit 80 to 120) | 97.3 to 105.6 | 97.9 to 106.2 | 96.1 to 106.0 |
-| σ of the Q amplitude, mVpp | 2.83 | 2.82 | 3.04 |
-| lag of Q behind I, ° (limit 87 to 93) | 88.79 to 88.87 | 88.58 to 88.69 | 88.75 to 88.82 |
-| start-up, µs (limit 80) | 33.5 to 49.8 | 8.9 to 37.3 | 36.7 to 56.5 |
-| Q offset from vmid (osc.q_offset_mv) | −2.5 to +1.4 | −2.5 to +2.3 | −2.5 to +1.2 |
-| I offset from vmid (osc.i_offset_mv) | −23.5 to +7.7 | −27.7 to +6.8 | −20.5 to +9.2 |
-| THD of I, % | 0.080 to 0.257 | 0.142 to 0.493 | 0.089 to 0.190 |
+<!-- characteristics begin: written by doc/make_tables.py -->
+| Parameter | Min | Typ | Max | Unit | Limit | Over | Run | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Oscillating and amplitude-locked (1 when running) | 1 | 1 | 1 |  | ≥ 1 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| Code chosen at 27 °C and 1.8 V | 0 | 3 | 7 |  |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| Frequency at the corner's supply and temperature | 0.973 | 0.988 | 1.015 | MHz |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| Frequency at the held code, −20 to 85 °C, 1.62 to 1.98 V | 0.954 | — | 1.043 | MHz | 0.92 to 1.08 | tt, slow_cold, fast_hot at 4 supply and temperature points | trim (pohquadtone) | extracted core |
+| Frequency before trim, code 3 at 27 °C and 1.8 V | 0.781 | 0.986 | 1.297 | MHz |  | tt, slow_cold, fast_hot at 4 supply and temperature points | trim (pohquadtone) | extracted core |
+| Lag of Q behind I | 88.58 | 88.86 | 88.87 | ° | 87 to 93 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| Lag of x behind w, drawn core alone | 88.90 | 89.02 | 89.02 | ° | 87 to 93 | tt, slow_cold, fast_hot | core (qosc_core) | extracted core |
+| THD of I | 0.080 | 0.101 | 0.493 | % | ≤ 1; stretch ≤ 0.3 at tt | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| THD of Q | 0.071 | 0.097 | 0.465 | % | ≤ 1; stretch ≤ 0.3 at tt | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| Q amplitude | 96.1 | 101.3 | 106.2 | mVpp | 80 to 120 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| I amplitude | 85.8 | 95.3 | 106.3 | mVpp |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| I over Q | −0.99 | −0.53 | 0.10 | dB | stretch −0.5 to 0.5 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| Mean of out_q less vmid | −2.5 | −0.2 | 2.3 | mV |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| Mean of out_i less vmid | −27.7 | 0.4 | 9.2 | mV |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| Start-up from the supply ramp | 8.9 | 40.0 | 56.5 | µs | ≤ 80 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| Start-up with the integrator charged to the supply | 51.4 | 67.8 | 80.9 | µs | ≤ 80 | tt, slow_cold, fast_hot | preset (pohquadtone) | extracted core |
+| Supply current | 167.2 | 267.6 | 482.1 | µA | ≤ 300 at tt | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| Envelope overshoot after a +5 mV step of vref_amp | 9.2 | 9.2 | 22.6 | % | ≤ 25 | tt, slow_cold, fast_hot | vref_step (pohquadtone) | extracted core |
+| Recovery after fsel steps from 3 to 4 | 4.0 | 4.0 | 5.8 | µs | ≤ 80 | tt, slow_cold, fast_hot | code_step (pohquadtone) | extracted core |
+| agc_amp phase margin | 88.4 | 88.4 | 88.5 | ° | ≥ 60 | tt, slow_cold, fast_hot | opamp_loop (pohquadtone) | schematic |
+| Bias start-up after the supply ramp | 1.24 | 1.28 | 1.31 | µs | ≤ 10 | tt, slow_cold, fast_hot | bias_start (pohquadtone) | schematic |
+| Bias reference current | 7.03 | 10.18 | 16.55 | µA | ≥ 2 | tt, slow_cold, fast_hot | bias_start (pohquadtone) | schematic |
+| Model frequency less transistor frequency | not run | not run | not run | % | −3 to 3 |  | model (pohquadtone) | model |
+| Model lag of Q behind I | not run | not run | not run | ° |  |  | model (pohquadtone) | model |
+| Model THD of I | not run | not run | not run | % |  |  | model (pohquadtone) | model |
+| Model Q amplitude | not run | not run | not run | mVpp |  |  | model (pohquadtone) | model |
+<!-- characteristics end -->
 
 The drawn core passes its own sign-off, `signoff run signoff/qosc_core.toml`: zero DRC errors in
-KLayout's deck and in Magic's full rules, an LVS match, 83,606 µm², and a core lag of 89.02, 88.90 and
-88.94° at tt, slow_cold and fast_hot, corrected for the growth of the measured cycles. Its planted
-fault (one input unit of gmA wired to the wrong side) is caught by LVS.
+KLayout's deck and in Magic's full rules, an LVS match and 83,606 µm². Its planted fault (one input
+unit of gmA wired to the wrong side) is caught by LVS.
 
 The I over Q ratio misses its stretch row at tt and fast_hot, which gates nothing. The verdict of the
 whole-circuit run is SIGNOFF OPEN, because the model's frequency row, the start-up with the integrator
-charged at slow_cold and the parts that are not built yet (the model, the circuit faults and the
-datasheet) stand in signoff/pending, with the open design points.
+charged at slow_cold and the parts that are not built yet (the model and the circuit faults) stand in
+signoff/pending, with the open design points.
 
 ![I and Q at tt](doc/plots/iq_tt.png)
 
@@ -153,6 +151,7 @@ Other targets:
 | `make blocks` | runs the block testbenches in benches/blocks at tt |
 | `make crossings` | runs the whole circuit and the shortest block benches at the crossings of the specification's ranges |
 | `make headroom` | lists the saturation margin of every MOSFET on settled cycles at slow_cold |
+| `make datasheet` | rewrites doc/characteristics.rst, the results table above and the datasheet's plots from the runs in build/signoff (RUN and CORE_RUN) |
 
 ## Repository
 
@@ -165,4 +164,4 @@ Other targets:
 | pohquadtone | measurement package (frequency, phase, THD, amplitude, envelope settling) and the whole-circuit bench runner |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | pytest cases; synthetic inputs in tests/cases; the planted layout fault in tests/faults |
-| doc | design review table and design failure notes |
+| doc | datasheet with its table generator and plot scripts, design review table and design failure notes |
