@@ -267,9 +267,9 @@ The whole-circuit run ends SIGNOFF OPEN. These items stand open in signoff/pendi
   testbench). No fix has been tried yet.
 * At ss with low R and C, 85 °C and 1.62 V (a crossing outside CI, ``make crossings``, code 7), Q
   settles at 60.0 mVpp, below the 80 mVpp limit.
-* The frequency at the held code drifts −3.1 to +2.0 percent at tt over temperature and supply
-  (trim testbench), against the 1.5 percent planned. The frequency limit is still met at every
-  corner.
+* The frequency at the held code moves −3.2 to +1.9 percent at tt over temperature and supply about
+  its value at 27 °C and 1.8 V (trim testbench at tt, code 3), against the 1.5 percent planned. The
+  frequency limit is still met at every corner.
 * At slow_cold, ``make headroom`` finds devices in peak_det, bias_cgm and q_servo with less than
   VDSAT + 50 mV of drain-source voltage.
 

@@ -160,7 +160,7 @@ def netlist_of(run, bench, where, fallback):
     cells = folder / "cells.spice"
     if cells.exists():
         return "extracted core" if EXTRACTED_MARK in cells.read_text(errors="replace") else "schematic"
-    return fallback or "schematic"
+    return {"layout": "extracted core"}.get(fallback, fallback or "schematic")
 
 
 def where_folder(where):
@@ -272,7 +272,7 @@ def collect(run, rows, values, lines=LINES, benches=None):
             continue
         found, netlists = {}, set()
 
-        # rows of values.csv that judge this figure
+        # take the rows of values.csv that judge this figure
         for value in values:
             row = rows.get(value.row)
             if row is None or row.figure != line.figure or value.where in found:
@@ -280,7 +280,7 @@ def collect(run, rows, values, lines=LINES, benches=None):
             found[value.where] = value.value
             netlists.add(netlist_of(run, bench, value.where, value.netlist))
 
-        # figures printed on no row, or at corners that the rows leave out
+        # add figures printed on no row, or at corners that the rows leave out
         if bench not in logs:
             logs[bench] = read_logs(run, bench)
         for where, figures in logs[bench].items():

@@ -59,18 +59,18 @@ def main(target=TARGET):
     block(axes, 8.4, 1.2, 3.0, 1.9, "peak_det", "pre-gain, full-wave\nholds, replica")
     block(axes, 12.0, 2.6, 2.4, 1.9, "q_servo", "gm-C integrator,\nout_q against vmid")
 
-    # bias currents
+    # wire the bias currents
     wire(axes, [(2.8, 6.3), (4.2, 6.3)], "ib_a, ib_b", offset=(0, 0.1))
     wire(axes, [(1.4, 4.6), (1.4, 3.1)], "ib_lo, bias_ok", offset=(0.95, -0.1))
     wire(axes, [(2.8, 2.9), (3.5, 2.9), (3.5, 5.2), (4.2, 5.2)], "ib_c", at=1, offset=(-0.3, 0.4))
     axes.text(1.4, 0.55, "ib_det, ib_amp and ib_servo come from bias_cgm", ha="left", fontsize=7.5)
 
-    # amplitude loop
+    # wire the amplitude loop
     wire(axes, [(8.4, 2.15), (7.0, 2.15)], "vdet, vrep")
     wire(axes, [(4.2, 2.15), (2.8, 2.15)], "vctl")
     wire(axes, [(11.0, 5.8), (11.0, 3.1)])
 
-    # top-level pins and the offset servo
+    # place the pins and wire the offset servo
     pin(axes, 15.2, 8.4, "out_i (w)", "right")
     pin(axes, 15.2, 5.8, "out_q (x)", "right")
     wire(axes, [(10.8, 8.4), (15.2, 8.4)], arrow=False)

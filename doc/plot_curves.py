@@ -53,11 +53,11 @@ def startup(run, target):
         ends, swings = measure.envelope(q_wave)
         settled = measure.settling_time(q_wave)
 
-        # envelope of Q and the time at which it stays within 10 percent
+        # plot the envelope of Q and mark its start-up time
         envelope_axes.plot(1e6 * ends, 1e3 * swings, color=COLORS[corner], lw=1.0, label=corner)
         envelope_axes.axvline(1e6 * settled, color=COLORS[corner], lw=0.7, ls=":")
 
-        # control voltage of gmC's bias
+        # plot the control voltage of gmC's bias
         vctl = waves["xdut.vctl"]
         control_axes.plot(1e6 * vctl.time, vctl.value, color=COLORS[corner], lw=0.8)
         print(f"plot: {corner} start-up {1e6 * settled:.1f} us")
@@ -137,7 +137,7 @@ def drift(run, target):
         print(f"plot: {corner} {temp:g} C {vdd:g} V: {frequency:.4f} MHz, {amplitude:.1f} mVpp"
               + ("" if settled else " (still settling)"))
 
-    # one line a corner and supply, hollow where the envelope still moves
+    # draw a line for each corner and supply, hollow where the envelope still moves
     figure, (frequency_axes, amplitude_axes) = plt.subplots(1, 2, figsize=(7.2, 3.3), dpi=90)
     for (corner, vdd), found in sorted(points.items()):
         found.sort()
@@ -149,7 +149,7 @@ def drift(run, target):
             amplitude_axes.plot(temp, amplitude, marker, ms=5, color=COLORS[corner],
                                 markerfacecolor=COLORS[corner] if settled else "white")
 
-    # settled amplitude of the main run at each corner's own supply and temperature
+    # add the settled amplitude of the main run at each corner's own supply and temperature
     for corner in CORNERS:
         record = run / "spec" / "osc" / corner / "osc_main" / "osc_main.txt"
         header = run / "spec" / "osc" / corner / "osc_main" / "osc_main.sp"
@@ -189,7 +189,7 @@ def spectrum(run, target):
         level = 20 * np.log10(lines[1:] / lines[0])
         axes.bar(orders[1:] + shift, level - (-120), bottom=-120, width=0.3, label=f"{name}, transistors, 20 cycles")
 
-    # the model's long spectrum goes over the transistor lines once the model bench writes it
+    # overlay the model's long spectrum once the model bench writes it
     model = model_curve(run, "tt", "spectrum.csv")
     if model is not None:
         axes.plot(model[:, 0], model[:, 1], color="black", lw=0.6, label="model")

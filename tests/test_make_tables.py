@@ -131,3 +131,13 @@ def test_lines_follow_the_configuration():
                make_tables.collect(RUN, rows, values, benches=make_tables.read_benches(CONFIG))]
     assert "core.phase_deg" not in figures
     assert "model.freq_err_pct" in figures and "osc.idd_ua" in figures
+
+
+def test_netlist_names(tmp_path):
+    folder = tmp_path / "spec" / "osc" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* qosc_core, extracted by Magic\n")
+    assert make_tables.netlist_of(tmp_path, "osc", "tt", "schematic") == "extracted core"
+    assert make_tables.netlist_of(tmp_path, "bias_start", "tt", "schematic") == "schematic"
+    assert make_tables.netlist_of(tmp_path, "core", "tt", "layout") == "extracted core"
+    assert make_tables.netlist_of(tmp_path, "model", "tt", "schematic") == "model"
