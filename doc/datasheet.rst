@@ -223,8 +223,8 @@ Choosing the code
 ~~~~~~~~~~~~~~~~~
 
 Choose the code once for each die at 27 °C and 1.8 V, with the outputs loaded as in your
-application, and then hold it. Measure the frequency of out_q at the codes near the expected one and
-keep the code nearest the search target, 1.00 MHz divided by one plus the mean held drift. The
+application, and then hold it. Measure the frequency of out_q through your own buffer at the codes
+near the expected one, and keep the code nearest the search target, 1.00 MHz divided by one plus the mean held drift. The
 testbenches use a target of 1.0075 MHz, from a held drift of −2.9 to +1.4 percent at tt (constants in
 pohquadtone/bench.py), so that the window over temperature and supply is centred on 1.00 MHz. One code
 step moves the frequency by about 6 percent near code 7 and 9 percent near code 0 (code search runs in
