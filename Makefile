@@ -4,8 +4,10 @@ CONFIG := signoff/pohquadtone.toml
 CORE_CONFIG := signoff/qosc_core.toml
 OSC_RUN := build/signoff/pohquadtone.sim.osc/spec/osc/tt/osc_main
 NOISE_RUN := build/signoff/noise_phase
+RUN ?= build/signoff/pohquadtone
+CORE_RUN ?= build/signoff/qosc_core
 
-.PHONY: all tables sizing sim blocks crossings headroom phase-noise layout test pytest signoff clean
+.PHONY: all tables sizing sim blocks crossings headroom phase-noise layout datasheet test pytest signoff clean
 
 all: sim
 
@@ -39,6 +41,12 @@ phase-noise: layout
 
 layout:
 	$(PYTHON) layout/qosc_core.py
+
+datasheet:
+	$(PYTHON) doc/make_tables.py $(RUN) $(CORE_RUN) --readme README.md
+	$(PYTHON) doc/plot_block_diagram.py
+	$(PYTHON) doc/plot_curves.py $(RUN)
+	$(PYTHON) benches/plot_iq.py $(RUN)/spec/osc/tt/osc_main/osc_main.txt doc/plots/iq_tt.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
