@@ -16,10 +16,11 @@ TRANSISTOR_CYCLES = 10
 
 
 def model_frequency(parameters, code, stop_us):
+    """Frequency of the model's last cycles; the search needs no settled amplitude, as in the transistor search."""
     figures, _ = qosc.figures(parameters, code, stop_us=stop_us, cycles=TRANSISTOR_CYCLES)
-    if not figures.get("running"):
-        raise measure.MeasurementError(f"the model does not lock at code {code}: {figures}")
-    return figures["freq_mhz"]
+    if "freq_mhz" not in figures:
+        raise measure.MeasurementError(f"the model does not oscillate at code {code}")
+    return float(figures["freq_mhz"])
 
 
 def search_code(parameters, report=print):
