@@ -21,8 +21,11 @@ def main():
     run = bench.Run(name="trim_held", code=code, vdd=environment.vdd, temp=environment.temp, stop_us=STOP_US)
     waves = bench.simulate(environment, run)
     frequency = measure.frequency(waves["out_q"], CYCLES)
+    # drift against the search run of the held code at 27 C and 1.8 V
+    reference = measured[code]
     bench.print_figures({"freq_mhz": frequency / 1e6, "code": code,
-                         "freq_untrimmed_mhz": measured[bench.TYPICAL_CODE]})
+                         "freq_untrimmed_mhz": measured[bench.TYPICAL_CODE],
+                         "drift_pct": 100.0 * (frequency / 1e6 - reference) / reference})
     return 0
 
 
