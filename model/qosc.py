@@ -172,19 +172,23 @@ def derivatives(p, code):
     return rhs
 
 
-def initial_state(p):
-    """Quiet core with a small kick on x, holds below their rest level, integrator empty."""
+def initial_state(p, preset=None):
+    """Quiet core with a small kick on x, holds below their rest level, integrator empty, unless preset."""
     state = dict.fromkeys(STATES, 0.0)
     state["x"] = KICK_V
     state["h1"] = float(p.hold_1(0.0)) - 0.05
     state["h2"] = float(p.hold_2(0.0)) - 0.05
+    unknown = set(preset or {}) - set(STATES)
+    if unknown:
+        raise ValueError(f"no model state named {', '.join(sorted(unknown))}")
+    state.update(preset or {})
     return [state[name] for name in STATES]
 
 
-def simulate(p, code, stop_us, record_from_us=0.0):
+def simulate(p, code, stop_us, record_from_us=0.0, preset=None):
     """Integrate the model from rest; returns waveforms of out_i (w) and out_q (x) about vmid, and vctl."""
     grid = np.arange(record_from_us * 1e-6, stop_us * 1e-6, SAMPLE_NS * 1e-9)
-    solution = solve_ivp(derivatives(p, code), (0.0, stop_us * 1e-6), initial_state(p), method="LSODA",
+    solution = solve_ivp(derivatives(p, code), (0.0, stop_us * 1e-6), initial_state(p, preset), method="LSODA",
                          t_eval=grid, max_step=MAX_STEP_NS * 1e-9, rtol=1e-6, atol=1e-9)
     if not solution.success:
         raise measure.MeasurementError(f"model integration failed at code {code}: {solution.message}")
@@ -199,9 +203,9 @@ def linear_frequency(p, code):
     return math.sqrt(p.gm_a.gm * p.gm_b.gm / (p.c_z(code) * p.c_x(code))) / (2 * math.pi)
 
 
-def figures(p, code, stop_us=150.0, cycles=20):
+def figures(p, code, stop_us=150.0, cycles=20, preset=None):
     """The model's oscillator figures at one code, measured as the transistor benches measure them."""
-    waves = simulate(p, code, stop_us)
+    waves = simulate(p, code, stop_us, preset=preset)
     result = measure.oscillator_figures(waves["out_i"], waves["out_q"], cycles=cycles)
     result["vctl_v"] = float(waves["vctl"].value[-1])
     return result, waves
