@@ -107,7 +107,15 @@ def main():
     for row in rows:
         print(f"{row[0]:9.1f} {row[1]:44} {row[2]:12} {row[3]:>5} {row[4]:>5} {row[5]:6.0f} {row[6]:6.0f} {row[7]:7.3f} {row[8]}")
     analog = [row for row in rows if row[8] == "analog"]
+    if not analog:
+        raise bench.BenchError("no conducting analog MOSFET found")
+
+    # An extracted core renumbers its devices, so its series stacks cannot be told by name; the
+    # blocks outside the core are judged alone, and the core is listed from a schematic run.
+    blocks = [row for row in analog if not row[1].startswith("xdut.xcore.")]
     bench.print_figures({"worst_margin_mv": float(analog[0][0]), "devices_short": sum(row[0] < MARGIN_MV for row in analog),
+                         "worst_margin_blocks_mv": float(blocks[0][0]) if blocks else float("nan"),
+                         "blocks_short": sum(row[0] < MARGIN_MV for row in blocks),
                          "devices": len(rows), "code": code})
     return 0
 

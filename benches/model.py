@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import characterise, qosc  # noqa: E402
 from pohquadtone import bench, measure  # noqa: E402
 
-MODEL_STOP_US = 150.0
+MODEL_STOP_US = 250.0
 SEARCH_STOP_US = 100.0
 TRANSISTOR_STOP_US = 60.0
 TRANSISTOR_CYCLES = 10
@@ -72,7 +72,7 @@ def main():
         "freq_mhz": figures["freq_mhz"], "transistor_freq_mhz": transistor, "code": code,
         "phase_deg": figures["phase_deg"], "thd_i_pct": figures["thd_i_pct"], "thd_q_pct": figures["thd_q_pct"],
         "amp_q_mvpp": figures["amp_q_mvpp"], "amp_i_mvpp": figures["amp_i_mvpp"],
-        "iq_ratio_db": figures["iq_ratio_db"], "t_start_us": figures["t_start_us"],
+        "iq_ratio_db": figures["iq_ratio_db"],
         "linear_freq_mhz": qosc.linear_frequency(p, code) / 1e6,
         "gm_a_us": 1e6 * p.gm_a.gm, "gm_b_us": 1e6 * p.gm_b.gm, "gm_c_us": 1e6 * p.gm_c.gm,
         "g3_a_per_v2": p.gm_a.third_order, "tau_a_w_ns": 1e9 * p.tau_a_w, "tau_a_x_ns": 1e9 * p.tau_a_x,

@@ -126,7 +126,7 @@ The plot shows the tt run of the table: the whole record from the supply ramp, a
 ## Getting started
 
 You need ngspice (45 was used), Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A),
-Python 3 with NumPy, Matplotlib, gdstk and pytest, and `signoff`, the project's sign-off tool, which
+Python 3 with NumPy, SciPy, Matplotlib, gdstk and pytest, and `signoff`, the project's sign-off tool, which
 must be on the PATH. The design has two sign-off configurations: signoff/qosc_core.toml (the drawn core
 alone, with DRC, LVS and extraction) and signoff/pohquadtone.toml (the whole circuit, simulated on the
 core's extraction). Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off.
@@ -160,10 +160,10 @@ Other targets:
 |---|---|
 | cells | one SPICE subcircuit a block, and the estimated wire loads between blocks in pohquadtone_wl.spice |
 | layout | the gdstk script that draws qosc_core, and the script for its picture |
-| benches | the sign-off benches (osc, trim, vref_step, code_step, preset, opamp_loop, bias_start, core), block testbenches, the crossing configuration, the headroom bench and the phase-noise bench with its configuration |
+| benches | the sign-off benches (osc, trim, vref_step, code_step, preset, crossing, model, opamp_loop, bias_start, core), block testbenches, the crossing configuration, the headroom bench and the phase-noise bench with its configuration |
 | design | gm/ID sweep, tables and one sizing script a block |
 | pohquadtone | measurement package (frequency, phase, THD, amplitude, envelope settling, noise densities and the phase-noise estimate) and the whole-circuit bench runner |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| tests | pytest cases; synthetic inputs in tests/cases; the planted layout fault in tests/faults |
-| doc | design review table, design failure notes and the phase-noise estimate |
-| doc | datasheet with its table generator and plot scripts, design review table and design failure notes |
+| tests | pytest cases; synthetic inputs in tests/cases; the planted faults in tests/faults |
+| model | the behavioural model of the core and the amplitude loop (qosc.py) and its block characterisation (characterise.py) |
+| doc | datasheet with its table generator and plot scripts, design review table, design failure notes and the phase-noise estimate |
