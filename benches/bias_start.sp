@@ -21,12 +21,16 @@ set num_threads=1
 save i(vsense) v(bias_ok)
 tran 10n 40u 0 20n uic
 
-* final value and settling band
+* final current, printed even when the reference never left zero
 let i_final = -1
 let t_low = -1
 let t_high = 0
 meas tran i_final find i(vsense) at=40u
-if i_final > 0
+let iref_ua = 1e6 * i_final
+echo "iref_ua = $&iref_ua"
+
+* settling band, measured only above 100 nA because a dead reference has no edge to find
+if i_final > 1e-7
   let band_low = 0.9 * i_final
   let band_high = 1.1 * i_final
   meas tran t_low when i(vsense)=$&band_low cross=last
@@ -38,10 +42,8 @@ if i_final > 0
   if t_high > t_low
     let t_start_us = 1e6 * t_high
   end
-  let iref_ua = 1e6 * i_final
   if t_low > 0
     echo "t_start_us = $&t_start_us"
-    echo "iref_ua = $&iref_ua"
   end
 end
 .endc
