@@ -164,5 +164,5 @@ Other targets:
 | design | gm/ID sweep, tables and one sizing script a block |
 | pohquadtone | measurement package (frequency, phase, THD, amplitude, envelope settling) and the whole-circuit bench runner |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| tests | pytest cases; synthetic inputs in tests/cases; the planted layout fault in tests/faults |
+| tests | pytest cases; synthetic inputs in tests/cases; the planted layout and circuit faults in tests/faults |
 | doc | design review table and design failure notes |
