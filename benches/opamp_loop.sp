@@ -14,15 +14,16 @@ XMA ib_a ib_a 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XMB ib_b ib_b 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdet vmid vref_amp vmid vdet vrep ib_det vdd 0 peak_det
 
-* op-amp, error stage with balanced inputs, summing-node reference, PI network
+* op-amp, error stage with balanced inputs, summing-node reference, PI network, reset switch off
 Xamp_bias ib_amp vdd 0 agc_bias
 Xerror vrep vrep s m ib_amp vdd 0 agc_error
 Xref sref ib_amp vdd 0 agc_ref
 Xopamp sref s out ib_amp vdd 0 agc_opamp
 Xpi vctl s m 0 agc_pi
+Xreset m s bias_ok ib_amp vdd 0 agc_reset
 
 * whole cell beside the broken loop, so its subcircuits are netlisted
-Xfull vrep vrep vctl_full ib_full vdd 0 agc_amp
+Xfull vrep vrep vctl_full bias_ok ib_full vdd 0 agc_amp
 Iib_full vdd ib_full 5u
 XCfull vctl_full 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
@@ -38,6 +39,9 @@ Vinj vctl out dc 0 ac 1
 * 0.964 V over the three corners, so the bench holds 0.96 V.
 Eservo fb 0 vol = 'v(sref) + 100*(v(vctl) - 0.96)'
 Lservo fb s 1T
+* Start s near sref. With the reset switch across Ci, gmin stepping at tt otherwise ends at a false
+* point with s far above the supply.
+.nodeset v(s)={vdd - 0.48}
 
 .control
 set num_threads=1

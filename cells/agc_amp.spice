@@ -156,10 +156,39 @@ XCI14 m s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
 XCR1 out s sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
 .ends agc_pi
 
-.subckt agc_amp inp inn vctl ib vdd vss
+* integrator reset until shortly after bias_ok
+* A transmission gate shorts Ci while the bias starts, so a charge left on it from before power-up
+* cannot hold vctl at its ceiling once vtoi is enabled. bias_ok rises before the end of the supply
+* ramp and glitches during it, too early to empty Ci, so the gate is held for a further 1.6 us
+* (tt, 3.1 us at slow_cold) while one Ci unit discharges through a 0.5 uA copy of nb.
+.subckt agc_reset m s bias_ok nb vdd vss
+
+* hold timer, idle at zero current once it has run
+XMTP hold_n bias_ok vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTN hold_n bias_ok tn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a tenth of agc_bias, about 0.5 uA
+XMTS tn nb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCT hold_n vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+
+* buffers, L 0.5 on the first to limit its current on the slow edge
+XI1N hold_b hold_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI1P hold_b hold_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI2N hold hold_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2P hold hold_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* switch across Ci
+* Regular-Vt devices at L 1 leak far less than the integral pair's 33 nA at fast_hot, where the
+* integral slew of agc_amp_step does not move. W 1 and 2 discharge the 12.6 pF of Ci with a time
+* constant near 0.4 us (tt), which leaves it within 20 mV of empty when the hold ends.
+XMN m hold s vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP m hold_b s vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends agc_reset
+
+.subckt agc_amp inp inn vctl bias_ok ib vdd vss
 Xbias ib vdd vss agc_bias
 Xerror inp inn s m ib vdd vss agc_error
 Xref sref ib vdd vss agc_ref
 Xopamp sref s vctl ib vdd vss agc_opamp
 Xpi vctl s m vss agc_pi
+Xreset m s bias_ok ib vdd vss agc_reset
 .ends agc_amp

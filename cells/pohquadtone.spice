@@ -9,7 +9,7 @@ Xbias ib_a ib_b ib_lo ib_det ib_amp ib_servo bias_ok vdd vss bias_cgm
 
 * amplitude loop
 Xdet out_q vref_amp vmid vdet vrep ib_det vdd vss peak_det
-Xagc vdet vrep vctl ib_amp vdd vss agc_amp
+Xagc vdet vrep vctl bias_ok ib_amp vdd vss agc_amp
 Xvtoi vctl bias_ok ib_lo ib_c vdd vss vtoi
 
 * Q offset servo, correction into w

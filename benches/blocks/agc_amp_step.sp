@@ -8,8 +8,8 @@ Rinn inn_src inn 1k
 Binp inp_src 0 V = v(inn_src) + 0.02*(time > 2u) + 0.28*(time > 12u)
 Rinp inp_src inp 1k
 
-* amplifier with the vtoi input load
-Xagc inp inn vctl ib vdd 0 agc_amp
+* amplifier with the vtoi input load, reset released
+Xagc inp inn vctl vdd ib vdd 0 agc_amp
 XCload vctl 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * Start the integrator at mid-rail with its summing node at the reference,

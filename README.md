@@ -44,7 +44,7 @@ Neither the oscillation condition nor the I/Q ratio depends on C, so the trim le
 | qosc_core | vdga, R1 and the C1 and C2 arrays |
 | bias_cgm | strong-inversion beta multiplier on res_high_po, start-up, mirrors and bias_ok |
 | peak_det | matched pre-gain on Q and on vref_amp, full-wave peak-to-peak holds, replica, fast release |
-| agc_amp | two-stage Miller op-amp with its PI network, limited error input and a dead-zone fast path |
+| agc_amp | two-stage Miller op-amp with its PI network, limited error input, a dead-zone fast path and a power-up reset of its integrator |
 | vtoi | degenerated V-to-I with a clamped window for gmC's bias, held low until bias_ok |
 | q_servo | slow gm-C integrator on out_q against vmid, with a limited correction current into out_i |
 | pohquadtone | the top |
