@@ -43,7 +43,8 @@ Runs named "whole run" are ``signoff run signoff/pohquadtone.toml`` on the extra
    * - R4
      - The uncharged integrator can start gmC above lock, giving 120 to 135 us of start-up.
      - serious
-     - vtoi holds the low end of its window until bias_ok.
+     - vtoi holds the low end of its window until bias_ok, and agc_amp holds Ci empty until shortly
+       after it.
      - osc.vctl_at_bias_ok_v and osc.t_start_us at fast_hot; vtoi_dc block bench with bias_ok low; the
        preset bench (Ci charged to the supply before the ramp) and its row preset_startup (corners).
    * - R5

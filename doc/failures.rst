@@ -389,13 +389,56 @@ Start-up with the integrator charged
 
 With agc_amp's integrator capacitor charged to the supply before the ramp (preset bench), start-up took
 67.8, 80.9 and 51.4 us at tt, slow_cold and fast_hot on the extracted core (whole run), so the
-preset_startup row misses by 0.9 us at slow_cold.
+preset_startup row missed by 0.9 us at slow_cold. A rerun of the preset bench alone gave the same
+figures.
 
-Cause: vtoi holds gmC at the bottom of its window only until bias_ok. After that, vctl sits at its
-ceiling and the loop must first discharge the integrator through the limited error current before the
-amplitude settles.
+Cause: vtoi holds gmC at the bottom of its window only until bias_ok. After that, the charge on Ci holds
+vctl at its ceiling, and the loop must first discharge the integrator through the limited error current
+before the amplitude settles.
 
-Fix: none yet. The row stands in the pending list with its figure.
+The attempts below were measured with ``signoff sim signoff/pohquadtone.toml preset`` at each corner.
+
+Reset while bias_ok is low
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A transmission gate across Ci (agc_reset, nMOS W 1 L 1 and pMOS W 2 L 1) was closed while bias_ok was
+low, with bias_ok brought into agc_amp as a new port. Start-up took 53.9, 65.3 and 43.9 us at tt,
+slow_cold and fast_hot, so the row was met, but a 30 us run at tt showed 0.46 V still on Ci when the
+gate opened. bias_ok rises at about 0.9 us, before the end of the 1 us ramp, and goes high for a moment
+near 0.5 us as well, so the gate had almost no time at a supply that could drive it. The attempt was
+dropped for the next one.
+
+Reset held past bias_ok
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The same gate is now held closed for a further 1.6 us (tt, 3.1 us at slow_cold) after bias_ok. A pMOS
+precharges one Ci unit (0.9 pF) while bias_ok is low, and a 0.5 uA copy of agc_amp's nb discharges it
+once bias_ok is high. Two inverters drive the gate, and the timer draws no current once it has run. Ci
+is within 20 mV of empty when the gate opens at tt and slow_cold, and the run at tt follows the start
+from an uncharged integrator. Start-up takes 41.0, 31.9 and 34.2 us at tt, slow_cold and fast_hot, so
+the row is met with 39 us to spare. This version is kept.
+
+The other rows stay within their limits (osc, vref_step and code_step at tt, slow_cold and fast_hot
+without mismatch samples):
+
+======================= =================== ===================
+figure                  before              with the reset
+======================= =================== ===================
+osc.t_start_us          40.0, 14.0, 33.8    41.0, 14.0, 34.9
+osc.amp_q_mvpp          101.3, 102.0, 100.7 101.3, 102.0, 100.7
+osc.phase_deg           88.86, 88.69, 88.80 88.86, 88.69, 88.80
+vref_step.overshoot_pct 9.2, 16.3, 22.6     9.1, 16.1, 22.4
+code_step.recovery_us   4.0, 4.9, 5.8       12.8, 4.9, 6.7
+======================= =================== ===================
+
+The figures before are those of the whole run in README.md, and a rerun of code_step at tt without the
+reset gave 4.0 us again. With the reset, the Q peak after the code step at tt is 56.8 mV against
+55.9 mV, both just outside the 10 percent band about the final 101.3 mVpp, and the envelope returns
+into the band later. This was not traced further, because the limit is 80 us.
+
+opamp_loop now includes the open gate in its broken loop. At tt its operating point then ended with s
+far above the supply, so the deck gives s a nodeset near sref. The phase margin is 88.3, 88.4 and
+88.4 degrees at tt, slow_cold and fast_hot (88.4, 88.5 and 88.5 before).
 
 Amplitude at ss with low R and C, hot and at low supply
 -------------------------------------------------------
