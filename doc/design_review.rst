@@ -161,7 +161,9 @@ Runs named "whole run" are ``signoff run signoff/pohquadtone.toml`` on the extra
        see vmid through the pair's sources. Cascoded tails halved it in a copy of the cell, but they are
        not taken, because their headroom at slow_cold is not shown, so the plan's 1.5 percent is not
        met. The freq row is met at every corner.
-     - trim.freq_mhz at -20 and 85 C, 1.62 and 1.98 V on the extraction (corners); bias_vdd block bench.
+     - trim.freq_mhz at -20 and 85 C, 1.62 and 1.98 V on the extraction (corners), and the row held_drift
+       on trim.drift_pct at tt (pending); bias_vdd block bench; the model's continuous process sweep with
+       the search's code (make model-process).
    * - P2
      - A type-2 loop with a damping ratio of 0.4 overshoots 36 percent, not 25.
      - serious

@@ -231,6 +231,16 @@ M3 and M4, gated by a W=0.42 L=4 lvt diode on an ib/8 branch, the core's span fe
 percent at tt (vmid share 0.2 percent) and from 2.5 to 1.0 percent at slow_cold. Longer tails (L=8)
 gave only 2.0 percent in gm against 2.2.
 
+Attempts on the held_drift row, each the trim bench at tt unless named:
+
+#. bias_cgm cascoded: the window went from -3.7 to +1.6 percent to -2.95 to +1.38 percent.
+#. The code search aims at the window's centre: this moves the window, not its width, and a width of
+   4.3 percent cannot fit within +-1.5 percent.
+#. ag_gm with cascoded tails, in a copy of the cell on the core bench: the supply share of the core fell
+   from 2.25 to 1.00 percent at tt. It is not taken, because ag_gm is part of the drawn core and the
+   added cascodes' headroom at slow_cold is not shown. Meeting the plan needs that change drawn and
+   extracted, so the row stays pending.
+
 Start-up past 80 us at slow_cold with the servo
 -----------------------------------------------
 
