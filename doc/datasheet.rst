@@ -215,9 +215,10 @@ needed, because the IP has no enable or reset pin. bias_ok is internal. bias_cgm
 its reference current has started (bias_start testbench in the table), and until then vtoi holds
 gmC's bias at the bottom of its window, so the oscillator always starts with gain to spare whatever
 the state of vctl. Q first overshoots to about 1 Vpp and is then pulled down by the loop (see the
-start-up plot). Wait for the start-up time in the table before you use the tones. If the
-supply dips with agc_amp's integrator left charged, start-up takes longer, as the row for the charged
-integrator shows.
+start-up plot). Wait for the start-up time in the table before you use the tones. agc_amp's
+integrator capacitor is shorted while bias_ok is low and for a further 1.6 µs (tt) after it rises, so
+a charge left on it by a supply dip is cleared before the loop runs. The row for the charged integrator
+(preset testbench) shows the start-up from that state.
 
 Choosing the code
 ~~~~~~~~~~~~~~~~~

@@ -55,7 +55,7 @@ def main(target=TARGET):
     # draw the bias and the amplitude loop
     block(axes, 0.0, 4.6, 2.8, 2.0, "bias_cgm", "beta multiplier\non res_high_po")
     block(axes, 0.0, 1.2, 2.8, 1.9, "vtoi", "gmC bias window,\nlow until bias_ok")
-    block(axes, 4.2, 1.2, 2.8, 1.9, "agc_amp", "PI integrator\nwith fast path")
+    block(axes, 4.2, 1.2, 2.8, 1.9, "agc_amp", "PI integrator,\nfast path, reset")
     block(axes, 8.4, 1.2, 3.0, 1.9, "peak_det", "pre-gain, full-wave\nholds, replica")
     block(axes, 12.0, 2.6, 2.4, 1.9, "q_servo", "gm-C integrator,\nout_q against vmid")
 
@@ -63,7 +63,8 @@ def main(target=TARGET):
     wire(axes, [(2.8, 6.3), (4.2, 6.3)], "ib_a, ib_b", offset=(0, 0.1))
     wire(axes, [(1.4, 4.6), (1.4, 3.1)], "ib_lo, bias_ok", offset=(0.95, -0.1))
     wire(axes, [(2.8, 2.9), (3.5, 2.9), (3.5, 5.2), (4.2, 5.2)], "ib_c", at=1, offset=(-0.3, 0.4))
-    axes.text(1.4, 0.55, "ib_det, ib_amp and ib_servo come from bias_cgm", ha="left", fontsize=7.5)
+    axes.text(1.4, 0.55, "ib_det, ib_amp, ib_servo and bias_ok to agc_amp come from bias_cgm", ha="left",
+              fontsize=7.5)
 
     # wire the amplitude loop
     wire(axes, [(8.4, 2.15), (7.0, 2.15)], "vdet, vrep")
