@@ -309,8 +309,11 @@ def _detector_levels(folder):
     return levels, -slope, waves
 
 
-def characterise(header, netlist, folder, temp, vdd, label, report=print):
-    """Run the block characterisation at one condition and return the model's parameters."""
+def characterise(header, netlist, folder, temp, vdd, label, report=print, loop_from=None):
+    """Run the block characterisation at one condition and return the model's parameters.
+
+    With loop_from, only the core deck runs and the loop and detector parameters are copied from it.
+    """
     setting = SimpleNamespace(header=header, netlist=netlist)
     omega = 2 * math.pi * TEST_HZ
 
@@ -321,6 +324,9 @@ def characterise(header, netlist, folder, temp, vdd, label, report=print):
                                 ("code1_x", ("ix",)), ("code1_z", ("iz",))):
         names += [f"{run_label}_{reading}_{part}" for reading in readings for part in ("re", "im")]
     values = echoed(output, names)
+
+    if loop_from is not None:
+        return _core_only(values, core_folder, loop_from, temp, vdd, omega)
 
     report(f"model: characterising vtoi, agc_amp's error stage and PI network, and R1 ({label})")
     loop_folder, output = run(folder, f"model_loop_{label}", loop_deck(setting, temp, vdd))
@@ -405,6 +411,54 @@ def characterise(header, netlist, folder, temp, vdd, label, report=print):
         extra={"ib_a_ua": 1e6 * values["op_ib_a"], "ib_b_ua": 1e6 * values["op_ib_b"],
                "detector_mv": levels, "y_ww": y_ww})
     return parameters
+
+
+def _core_only(values, core_folder, loop_from, temp, vdd, omega):
+    """Parameters from the core deck alone, with the loop and detector parameters of loop_from."""
+    if values["op_bias_ok"] < 0.5 * vdd:
+        raise CharacterisationError(f"bias_ok is low ({values['op_bias_ok']:.3f} V) in the core characterisation")
+
+    # node admittances and static transfers, as in the whole characterisation
+    y_ww = -_admittance(values, "w", "iw")
+    c_z0 = -_admittance(values, "z", "iz").imag / omega
+    c_x0 = -_admittance(values, "x", "ix").imag / omega
+    c_z1 = -_admittance(values, "code1_z", "iz").imag / omega
+    c_x1 = -_admittance(values, "code1_x", "ix").imag / omega
+    u_w, sweep_w = sweep(core_folder, "sweep_w.txt", ["iz", "iw"])
+    u_x, sweep_x = sweep(core_folder, "sweep_x.txt", ["iz", "ix", "h1", "h2", "vdet", "vrep", "iint"])
+    u_z, sweep_z = sweep(core_folder, "sweep_z.txt", ["iz", "ix", "iw"])
+    v_servo, sweep_servo = sweep(core_folder, "sweep_servo.txt", ["iw"])
+    w_steps = nested_sweep(core_folder / "sweep_gmc.txt", 2, len(BIAS_POINTS_UA))
+    span = 0.1
+    gm_a = qosc.Transconductor(qosc.Curve.fitted(np.concatenate([u_w, -u_x]),
+                                                 np.concatenate([sweep_w["iz"], sweep_x["iz"]]), span), span)
+    gm_b = qosc.Transconductor(qosc.Curve.fitted(u_z, sweep_z["ix"], span), span)
+    gm_b2 = qosc.Transconductor(qosc.Curve.fitted(u_z, sweep_z["iw"], span), span)
+    gm_c = qosc.Transconductor(qosc.Curve.fitted(u_w, -sweep_w["iw"], span), span)
+
+    # gmC lag and the w node capacitance
+    ratio = gm_c.gm / y_ww.real - 1.0
+    tau_c = math.sqrt(ratio) / omega if ratio > 0 else 0.0
+    c_w = (y_ww.imag + gm_c.gm * omega * tau_c / (1 + (omega * tau_c) ** 2)) / omega
+
+    at_rest = np.argmin(np.abs(u_x))
+    reused = loop_from
+    return qosc.Parameters(
+        vdd=vdd, temp=temp,
+        c_z0=c_z0, c_z_unit=c_z1 - c_z0, c_x0=c_x0, c_x_unit=c_x1 - c_x0, c_w=c_w,
+        g_z=-_slope(u_z, sweep_z["iz"]), g_x=-_slope(u_x, sweep_x["ix"]), r1=reused.r1,
+        gm_a=gm_a, gm_b=gm_b, gm_b2=gm_b2, gm_c=gm_c,
+        tau_a_w=_lag(_admittance(values, "w", "iz"), omega), tau_a_x=_lag(-_admittance(values, "x", "iz"), omega),
+        tau_b=_lag(_admittance(values, "z", "ix"), omega), tau_b2=_lag(_admittance(values, "z", "iw"), omega),
+        tau_c=tau_c, ib_c0=values["op_ib_c"], gmc_bias=qosc.Curve(BIAS_POINTS_UA * 1e-6, -(w_steps[:, 1] - w_steps[:, 0]) / 0.01),
+        hold_1=qosc.Curve(u_x, sweep_x["h1"]), hold_2=qosc.Curve(u_x, sweep_x["h2"]),
+        hold_shift=float(sweep_x["vdet"][at_rest] - 0.5 * (sweep_x["h1"][at_rest] + sweep_x["h2"][at_rest])),
+        vrep=float(sweep_x["vrep"][at_rest]), droop_v_per_s=reused.droop_v_per_s, n_ut=reused.n_ut,
+        error_s=reused.error_s, error_m=reused.error_m, r_z=reused.r_z, c_i=reused.c_i, c_r=reused.c_r,
+        vtoi=reused.vtoi, servo_in=qosc.Curve(u_x, sweep_x["iint"]), servo_out=qosc.Curve(v_servo, sweep_servo["iw"]),
+        c_servo=reused.c_servo,
+        extra={"ib_a_ua": 1e6 * values["op_ib_a"], "ib_b_ua": 1e6 * values["op_ib_b"],
+               "detector_mv": reused.extra.get("detector_mv"), "y_ww": y_ww, "loop_reused": True})
 
 
 def fit_hold_exponent(hold_1, hold_2, shift, vrep, droop, levels, cycles=12, points=200):
