@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 
 class MeasurementError(ValueError):
@@ -217,6 +218,61 @@ def amplitude_ratio_db(first_wave, second_wave, first, last, cycles):
     if one <= 0 or two <= 0:
         raise MeasurementError("a fundamental is zero")
     return 20.0 * math.log10(one / two)
+
+
+def spectrum_dbc(wave, first, last, cycles, points_per_cycle=64):
+    """Hann-windowed spectrum of `cycles` whole periods from `first` to `last`, each bin in dBc.
+
+    Returns the bin frequencies in multiples of the fundamental and the bin levels against the
+    fundamental's bin, so a tone on a bin reads its own level in dBc.
+    """
+    time, value = _check(wave)
+    if cycles < 4 or not last > first:
+        raise MeasurementError(f"a spectrum needs four cycles or more and last after first ({cycles} cycles)")
+    count = cycles * points_per_cycle
+    grid = first + (last - first) * np.arange(count) / count
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise MeasurementError("the analysis window lies outside the record")
+
+    # resample with a cubic spline, because linear interpolation of a 5 ns record reads as harmonics near -80 dBc
+    keep = (time >= first - (last - first) / cycles) & (time <= last + (last - first) / cycles)
+    if keep.sum() < 4 * cycles:
+        raise MeasurementError(f"{keep.sum()} samples in the window, {4 * cycles} needed")
+    samples = CubicSpline(time[keep], value[keep])(grid)
+
+    # Hann window, levels against the fundamental's bin
+    window = np.hanning(count + 1)[:-1]
+    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+    reference = power[cycles]
+    if not reference > 0:
+        raise MeasurementError("the fundamental is zero")
+    orders = np.arange(len(power)) / cycles
+    return orders, 10.0 * np.log10(np.maximum(power / reference, 1e-30))
+
+
+def tone_dbc(orders, levels, order, half_width=2):
+    """Power of the tone at `order` times the fundamental, summed over its window lobe, in dBc."""
+    cycles = int(round(1.0 / (orders[1] - orders[0])))
+    centre = int(round(order * cycles))
+    if centre - half_width < 1 or centre + half_width >= len(levels):
+        raise MeasurementError(f"order {order:g} lies outside the spectrum")
+    lobe = 10.0 ** (levels[centre - half_width:centre + half_width + 1] / 10.0)
+    fundamental = 10.0 ** (levels[cycles - half_width:cycles + half_width + 1] / 10.0)
+    return 10.0 * math.log10(lobe.sum() / fundamental.sum())
+
+
+def largest_spur(orders, levels, highest_order, guard=3):
+    """The highest bin up to `highest_order` away from DC and the harmonics; returns (order, dBc)."""
+    cycles = int(round(1.0 / (orders[1] - orders[0])))
+    inside = orders <= highest_order
+    index = np.arange(len(orders))
+    free = inside & (index > guard)
+    for harmonic in range(1, int(highest_order) + 2):
+        free &= np.abs(index - harmonic * cycles) > guard
+    if not free.any():
+        raise MeasurementError(f"no bins left between the harmonics up to order {highest_order:g}")
+    best = np.nonzero(free)[0][np.argmax(levels[free])]
+    return float(orders[best]), float(levels[best])
 
 
 def worst(values, target):
