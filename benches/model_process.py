@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""Model continuous process sweep"""
+
+import csv
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import characterise, qosc  # noqa: E402
+from pohquadtone import bench, measure  # noqa: E402
+
+# kit parameter files by axis: the file for a negative factor, the typical one, the one for a positive factor
+FILES = {"fet": ("parameters_fet_ss", "parameters_fet_tt", "parameters_fet_ff"),
+         "res": ("parameters_res_low", "parameters_res_nom", "parameters_res_high"),
+         "cap": ("parameters_cap_low", "parameters_cap_nom", "parameters_cap_high")}
+STEPS = (-1.0, -0.5, 0.5, 1.0)
+SEARCH = (bench.SEARCH_TEMP, bench.SEARCH_VDD)
+HELD = ((-20.0, 1.62), (-20.0, 1.98), (85.0, 1.62), (85.0, 1.98))
+SEARCH_STOP_US = 100.0
+HELD_STOP_US = 120.0
+CYCLES = 10
+WORKERS = 3
+COLUMNS = ["axis", "fet", "res", "cap", "code", "untrimmed_mhz", "search_mhz", "held_min_mhz", "held_max_mhz",
+           "held_worst_mhz", "held_worst_at", "loop"]
+
+
+def points():
+    """Typical first, then each axis on its own with the other two typical."""
+    found = [("typical", {"fet": 0.0, "res": 0.0, "cap": 0.0})]
+    for axis in FILES:
+        for step in STEPS:
+            factors = {"fet": 0.0, "res": 0.0, "cap": 0.0}
+            factors[axis] = step
+            found.append((axis, factors))
+    return found
+
+
+def point_name(factors):
+    return "_".join(f"{axis}{value:+g}" for axis, value in factors.items())
+
+
+def derived_header(header, factors, folder):
+    """Copy of the bench's header in which each axis reads its own kit file with its own factor.
+
+    The kit's files share one corner_factor, so each is copied into the run folder with the name
+    renamed to <axis>_factor; the kit itself is never edited.
+    """
+    text = Path(header).read_text()
+    folder.mkdir(parents=True, exist_ok=True)
+    for axis, value in factors.items():
+        pattern = re.compile(r"^\.include\s+(\S*/continuous/)parameters_" + axis + r"_\w+\.spice\s*$", re.M)
+        match = pattern.search(text)
+        if match is None:
+            raise bench.BenchError(f"{header} includes no continuous {axis} parameter file")
+        negative, typical, positive = FILES[axis]
+        source = Path(match.group(1)) / f"{negative if value < 0 else positive if value > 0 else typical}.spice"
+        renamed = re.sub(r"\bcorner_factor\b", f"{axis}_factor", source.read_text())
+        if renamed == source.read_text():
+            raise bench.BenchError(f"{source} holds no corner_factor")
+        copy = folder / f"{axis}_{source.name}"
+        copy.write_text(f"* derived from {source} with corner_factor renamed to {axis}_factor\n" + renamed)
+        text = text[:match.start()] + f".param {axis}_factor={abs(value):g}\n.include {copy}" + text[match.end():]
+    path = folder / "header.spice"
+    path.write_text(text)
+    return path
+
+
+def characterise_typical(task):
+    environment, condition = task
+    label = f"typical_{condition[0]:g}C_{condition[1]:g}V"
+    return condition, characterise.characterise(environment.header, environment.netlist, environment.folder,
+                                                *condition, label)
+
+
+def frequency(parameters, code, stop_us):
+    figures, _ = qosc.figures(parameters, code, stop_us=stop_us, cycles=CYCLES)
+    if "freq_mhz" not in figures:
+        raise measure.MeasurementError(f"the model does not oscillate at code {code}")
+    return float(figures["freq_mhz"])
+
+
+def sweep_point(task):
+    """Search the code at 27 C and 1.8 V, then hold it over the temperature and supply corners."""
+    environment, axis, factors, typical = task
+    name = point_name(factors)
+    folder = environment.folder / name
+    if axis == "typical":
+        by_condition, loop = typical, "own"
+    else:
+        header = derived_header(environment.header, factors, folder)
+        by_condition = {condition: characterise.characterise(header, environment.netlist, folder, *condition,
+                                                             f"{condition[0]:g}C_{condition[1]:g}V",
+                                                             loop_from=typical[condition])
+                        for condition in (SEARCH,) + HELD}
+        loop = "typical"
+
+    # code search on the model, as benches/model.py makes it
+    target = bench.search_target_mhz()
+    searched = {code: frequency(by_condition[SEARCH], code, SEARCH_STOP_US) for code in range(8)}
+    code = min(searched, key=lambda each: abs(searched[each] - target))
+
+    # held code over the temperature and supply corners
+    held = {condition: frequency(by_condition[condition], code, HELD_STOP_US) for condition in HELD}
+    worst_at = max(held, key=lambda condition: abs(held[condition] - bench.TARGET_MHZ))
+    row = {"axis": axis, **factors, "code": code, "untrimmed_mhz": round(searched[bench.TYPICAL_CODE], 5),
+           "search_mhz": round(searched[code], 5), "held_min_mhz": round(min(held.values()), 5),
+           "held_max_mhz": round(max(held.values()), 5), "held_worst_mhz": round(held[worst_at], 5),
+           "held_worst_at": f"{worst_at[0]:g}C {worst_at[1]:g}V", "loop": loop}
+    print(f"model_process: {name}: code {code}, untrimmed {row['untrimmed_mhz']:.4f} MHz, held "
+          f"{row['held_min_mhz']:.4f} to {row['held_max_mhz']:.4f} MHz", flush=True)
+    return row
+
+
+def main():
+    environment = bench.Environment.from_signoff()
+    if (environment.temp, environment.vdd) != SEARCH:
+        raise bench.BenchError("the process sweep runs at the tt corner only")
+
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        # typical point in full at every condition
+        typical = dict(pool.map(characterise_typical, [(environment, condition) for condition in (SEARCH,) + HELD]))
+        print("model_process: typical point characterised", flush=True)
+
+        # every point, reusing the typical loop and detector parameters away from typical
+        tasks = [(environment, axis, factors, typical) for axis, factors in points()]
+        rows = list(pool.map(sweep_point, tasks))
+
+    with (environment.folder / "model_process.csv").open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        writer.writerows(rows)
+    print(f"model_process: wrote {environment.folder / 'model_process.csv'}")
+    bench.print_figures({"held_min_mhz": min(row["held_min_mhz"] for row in rows),
+                         "held_max_mhz": max(row["held_max_mhz"] for row in rows),
+                         "untrimmed_min_mhz": min(row["untrimmed_mhz"] for row in rows),
+                         "untrimmed_max_mhz": max(row["untrimmed_mhz"] for row in rows), "points": len(rows)})
+    return 0
+
+
+if __name__ == "__main__":
+    bench.run_command(main, "model_process")
