@@ -4,7 +4,7 @@
 import csv
 import re
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -16,7 +16,8 @@ from pohquadtone import bench, measure  # noqa: E402
 FILES = {"fet": ("parameters_fet_ss", "parameters_fet_tt", "parameters_fet_ff"),
          "res": ("parameters_res_low", "parameters_res_nom", "parameters_res_high"),
          "cap": ("parameters_cap_low", "parameters_cap_nom", "parameters_cap_high")}
-STEPS = (-1.0, -0.5, 0.5, 1.0)
+# res and cap move f almost as 1/R and 1/C, so their ends are enough
+STEPS = {"fet": (-1.0, -0.5, 0.5, 1.0), "res": (-1.0, 1.0), "cap": (-1.0, 1.0)}
 SEARCH = (bench.SEARCH_TEMP, bench.SEARCH_VDD)
 HELD = ((-20.0, 1.62), (-20.0, 1.98), (85.0, 1.62), (85.0, 1.98))
 SEARCH_STOP_US = 100.0
@@ -31,7 +32,7 @@ def points():
     """Typical first, then each axis on its own with the other two typical."""
     found = [("typical", {"fet": 0.0, "res": 0.0, "cap": 0.0})]
     for axis in FILES:
-        for step in STEPS:
+        for step in STEPS[axis]:
             factors = {"fet": 0.0, "res": 0.0, "cap": 0.0}
             factors[axis] = step
             found.append((axis, factors))
@@ -82,20 +83,17 @@ def frequency(parameters, code, stop_us):
     return float(figures["freq_mhz"])
 
 
+def characterise_point(task):
+    environment, header, name, condition, typical = task
+    return characterise.characterise(header, environment.netlist, environment.folder / name, *condition,
+                                     f"{condition[0]:g}C_{condition[1]:g}V", loop_from=typical)
+
+
 def sweep_point(task):
     """Search the code at 27 C and 1.8 V, then hold it over the temperature and supply corners."""
-    environment, axis, factors, typical = task
+    axis, factors, by_condition = task
     name = point_name(factors)
-    folder = environment.folder / name
-    if axis == "typical":
-        by_condition, loop = typical, "own"
-    else:
-        header = derived_header(environment.header, factors, folder)
-        by_condition = {condition: characterise.characterise(header, environment.netlist, folder, *condition,
-                                                             f"{condition[0]:g}C_{condition[1]:g}V",
-                                                             loop_from=typical[condition])
-                        for condition in (SEARCH,) + HELD}
-        loop = "typical"
+    loop = "own" if axis == "typical" else "typical"
 
     # code search on the model, as benches/model.py makes it
     target = bench.search_target_mhz()
@@ -120,12 +118,30 @@ def main():
         raise bench.BenchError("the process sweep runs at the tt corner only")
 
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        # typical point in full at every condition
-        typical = dict(pool.map(characterise_typical, [(environment, condition) for condition in (SEARCH,) + HELD]))
-        print("model_process: typical point characterised", flush=True)
+        headers = {point_name(factors): derived_header(environment.header, factors,
+                                                       environment.folder / point_name(factors))
+                   for _, factors in points()[1:]}
 
-        # every point, reusing the typical loop and detector parameters away from typical
-        tasks = [(environment, axis, factors, typical) for axis, factors in points()]
+        # typical point in full at every condition, each followed by the other points at that condition
+        # The points queue behind the typical runs as each finishes, so no worker waits.
+        typical, jobs = {}, {}
+        started = {pool.submit(characterise_typical, (environment, condition)): condition
+                   for condition in (SEARCH,) + HELD}
+        for job in as_completed(started):
+            condition, parameters = job.result()
+            typical[condition] = parameters
+            print(f"model_process: typical point characterised at {condition[0]:g} C, {condition[1]:g} V", flush=True)
+            for name, header in headers.items():
+                jobs[name, condition] = pool.submit(characterise_point, (environment, header, name, condition,
+                                                                         parameters))
+        characterised = {"typical": typical}
+        for (name, condition), job in jobs.items():
+            characterised.setdefault(name, {})[condition] = job.result()
+        print("model_process: every point characterised", flush=True)
+
+        # code search and held frequencies on the model
+        tasks = [(axis, factors, characterised["typical" if axis == "typical" else point_name(factors)])
+                 for axis, factors in points()]
         rows = list(pool.map(sweep_point, tasks))
 
     with (environment.folder / "model_process.csv").open("w", newline="") as handle:

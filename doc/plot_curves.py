@@ -27,6 +27,9 @@ STARTUP_LIMIT_US = 80.0
 TRIM_CYCLES = 10
 SETTLED_DRIFT = 0.01
 HARMONICS = 10
+DOC = Path(__file__).resolve().parent
+MODEL_TRACE = DOC.parent / "build" / "signoff" / "model_spectrum" / "spec" / "model_spectrum" / "tt" / "model_spectrum_trace.csv"
+AXIS_COLORS = {"fet": "tab:purple", "res": "tab:orange", "cap": "tab:cyan"}
 
 
 def save(figure, target):
@@ -92,6 +95,19 @@ def model_curve(run, corner, name):
     return np.array([[float(item) for item in row[:2]] for row in rows[1:]])
 
 
+def model_table(name):
+    """Rows of a committed model table in doc, after its comment line; None when it is not there."""
+    table = DOC / name
+    if not table.exists():
+        print(f"plot: {table} missing, no model lines")
+        return None
+    lines = [line for line in table.read_text().splitlines() if not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows:
+        raise measure.MeasurementError(f"{table} holds no rows")
+    return rows
+
+
 def frequency_code(run, target):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=90)
     for corner in CORNERS:
@@ -111,6 +127,19 @@ def frequency_code(run, target):
         model = model_curve(run, corner, "freq_code.csv")
         if model is not None:
             axes.plot(model[:, 0], model[:, 1], "-", color=COLORS[corner], lw=0.8, alpha=0.7)
+
+    # model lines at the search point from the committed tuning sweep
+    tuning = model_table("model_tuning.csv")
+    for corner in CORNERS if tuning else ():
+        found = sorted((int(row["code"]), float(row["freq_mhz"])) for row in tuning
+                       if row["corner"] == corner and float(row["temp_c"]) == bench.SEARCH_TEMP
+                       and float(row["vdd_v"]) == bench.SEARCH_VDD)
+        if found:
+            axes.plot([code for code, _ in found], [value for _, value in found], "-", color=COLORS[corner],
+                      lw=1.0, alpha=0.8)
+    if tuning:
+        axes.plot([], [], "k-", lw=1.0, label="model")
+        axes.plot([], [], "ko", ms=5, label="transistors")
 
     axes.axhspan(*FREQ_LIMITS, color="0.92", zorder=0)
     axes.axhline(bench.search_target_mhz(), color="black", lw=0.7, ls="--")
@@ -175,33 +204,69 @@ def drift(run, target):
 
 
 def spectrum(run, target):
-    record = run / "spec" / "osc" / "tt" / "osc_main" / "osc_main.txt"
-    if not record.exists():
-        print(f"plot: {record} missing, no spectrum")
-        return
-    waves = measure.read_wrdata(record, OSC_NAMES)
-    i_wave, q_wave = about_vmid(waves, "out_i"), about_vmid(waves, "out_q")
-    first, last = measure.settled_cycles(q_wave, 20)
-    figure, axes = plt.subplots(figsize=(6.4, 3.0), dpi=90)
-    orders = np.arange(1, HARMONICS + 1)
-    for wave, name, shift in ((i_wave, "I", -0.15), (q_wave, "Q", 0.15)):
-        lines = np.abs(measure.harmonics(wave, first, last, 20, HARMONICS))
-        level = 20 * np.log10(lines[1:] / lines[0])
-        axes.bar(orders[1:] + shift, level - (-120), bottom=-120, width=0.3, label=f"{name}, transistors, 20 cycles")
+    figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=90)
 
-    # overlay the model's long spectrum once the model bench writes it
-    model = model_curve(run, "tt", "spectrum.csv")
-    if model is not None:
-        axes.plot(model[:, 0], model[:, 1], color="black", lw=0.6, label="model")
-    axes.set_xlabel("harmonic of the 1 MHz tone")
+    # draw the model's long spectrum as the main trace
+    if MODEL_TRACE.exists():
+        trace = np.loadtxt(MODEL_TRACE, delimiter=",", skiprows=1, ndmin=2)
+        axes.plot(trace[:, 0], trace[:, 2], color="tab:orange", lw=0.7, label="Q, model, 1000 cycles")
+        axes.plot(trace[:, 0], trace[:, 1], color="tab:blue", lw=0.7, label="I, model, 1000 cycles")
+    else:
+        print(f"plot: {MODEL_TRACE} missing, no model spectrum")
+
+    # mark the transistor harmonics of the tt run
+    record = run / "spec" / "osc" / "tt" / "osc_main" / "osc_main.txt"
+    if record.exists():
+        waves = measure.read_wrdata(record, OSC_NAMES)
+        i_wave, q_wave = about_vmid(waves, "out_i"), about_vmid(waves, "out_q")
+        first, last = measure.settled_cycles(q_wave, 20)
+        fundamental_mhz = 20 / (last - first) / 1e6
+        orders = np.arange(2, HARMONICS + 1)
+        for wave, name, color, marker in ((i_wave, "I", "tab:blue", "o"), (q_wave, "Q", "tab:orange", "s")):
+            lines = np.abs(measure.harmonics(wave, first, last, 20, HARMONICS))
+            level = 20 * np.log10(lines[1:] / lines[0])
+            axes.plot(orders * fundamental_mhz, level, marker, color=color, ms=5, markeredgecolor="black",
+                      label=f"{name}, transistors, 20 cycles")
+    else:
+        print(f"plot: {record} missing, no transistor harmonics")
+
+    axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("dBc")
-    axes.set_ylim(-120, -40)
-    axes.set_xticks(orders[1:])
-    axes.legend(loc="upper right", fontsize=8)
+    axes.set_xlim(0, 10.5)
+    axes.set_ylim(-160, 5)
+    axes.legend(loc="upper right", fontsize=7)
     save(figure, target)
 
 
-PLOTS_BY_NAME = {"startup": startup, "freq_code": frequency_code, "drift": drift, "spectrum": spectrum}
+def model_process(run, target):
+    rows = model_table("model_process.csv")
+    if rows is None:
+        return
+    figure, (untrimmed_axes, held_axes) = plt.subplots(1, 2, figsize=(7.2, 3.2), dpi=90)
+    typical = next(row for row in rows if row["axis"] == "typical")
+    for axis, color in AXIS_COLORS.items():
+        found = sorted([row for row in rows if row["axis"] == axis] + [typical], key=lambda row: float(row[axis]))
+        factors = [float(row[axis]) for row in found]
+
+        # untrimmed frequency, then the held range at the chosen code
+        untrimmed_axes.plot(factors, [float(row["untrimmed_mhz"]) for row in found], "o-", color=color, ms=4,
+                            label=axis)
+        held_axes.fill_between(factors, [float(row["held_min_mhz"]) for row in found],
+                               [float(row["held_max_mhz"]) for row in found], color=color, alpha=0.25)
+        held_axes.plot(factors, [float(row["held_worst_mhz"]) for row in found], "o-", color=color, ms=4,
+                       label=axis)
+
+    held_axes.axhspan(*FREQ_LIMITS, color="0.92", zorder=0)
+    untrimmed_axes.set_xlabel("corner factor (-1 ss or low, +1 ff or high)")
+    untrimmed_axes.set_ylabel("code 3 at 27 C, 1.8 V (MHz)")
+    held_axes.set_xlabel("corner factor (-1 ss or low, +1 ff or high)")
+    held_axes.set_ylabel("held code, -20 to 85 C, 1.62 to 1.98 V (MHz)")
+    untrimmed_axes.legend(loc="upper left", fontsize=7)
+    save(figure, target)
+
+
+PLOTS_BY_NAME = {"startup": startup, "freq_code": frequency_code, "drift": drift, "spectrum": spectrum,
+                 "model_process": model_process}
 
 
 def main(argv=None):
