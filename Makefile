@@ -4,10 +4,15 @@ CONFIG := signoff/pohquadtone.toml
 CORE_CONFIG := signoff/qosc_core.toml
 OSC_RUN := build/signoff/pohquadtone.sim.osc/spec/osc/tt/osc_main
 NOISE_RUN := build/signoff/noise_phase
+MODEL_CONFIG := benches/model.toml
+TUNING_RUN := build/signoff/model_tuning
+SPECTRUM_RUN := build/signoff/model_spectrum
+PROCESS_RUN := build/signoff/model_process
 RUN ?= build/signoff/pohquadtone
 CORE_RUN ?= build/signoff/qosc_core
 
-.PHONY: all tables sizing sim blocks crossings headroom phase-noise layout datasheet test pytest signoff clean
+.PHONY: all tables sizing sim blocks crossings headroom phase-noise model-tuning model-spectrum model-process \
+	layout datasheet test pytest signoff clean
 
 all: sim
 
@@ -38,6 +43,22 @@ headroom: layout
 phase-noise: layout
 	signoff sim benches/noise.toml phase_noise --corner tt,slow_cold,fast_hot --out $(NOISE_RUN) -j 2
 	$(PYTHON) benches/phase_noise_table.py $(NOISE_RUN) doc/phase_noise.csv
+
+model-tuning: layout
+	signoff sim $(MODEL_CONFIG) model_tuning --corner tt,slow_cold,fast_hot --out $(TUNING_RUN) -j 3
+	$(PYTHON) doc/model_tables.py tuning $(TUNING_RUN)
+	$(PYTHON) doc/plot_curves.py $(RUN) freq_code
+
+model-spectrum: layout
+	signoff sim $(MODEL_CONFIG) model_spectrum --corner tt --out $(SPECTRUM_RUN)
+	$(PYTHON) doc/model_tables.py spectrum $(SPECTRUM_RUN)
+	$(PYTHON) doc/plot_curves.py $(RUN) spectrum
+
+# the process bench runs its own pool of three characterisations
+model-process: layout
+	signoff sim $(MODEL_CONFIG) model_process --corner tt --out $(PROCESS_RUN)
+	$(PYTHON) doc/model_tables.py process $(PROCESS_RUN)
+	$(PYTHON) doc/plot_curves.py $(RUN) model_process
 
 layout:
 	$(PYTHON) layout/qosc_core.py

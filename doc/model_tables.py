@@ -45,8 +45,9 @@ def read_rows(path):
     return columns, rows
 
 
-def collect(name, run):
-    bench, corners, target, about = TABLES[name]
+def collect(name, run, target=None):
+    bench, corners, default, about = TABLES[name]
+    target = target or default
     columns, rows = None, []
     for corner in corners:
         path = run / "spec" / bench / corner / f"{bench}.csv"
