@@ -24,18 +24,20 @@ SEARCH_STOP_US = 100.0
 HELD_STOP_US = 120.0
 CYCLES = 10
 WORKERS = 3
+AXES = ("typical", "fet", "res", "cap")
 COLUMNS = ["axis", "fet", "res", "cap", "code", "untrimmed_mhz", "search_mhz", "held_min_mhz", "held_max_mhz",
            "held_worst_mhz", "held_worst_at", "loop"]
 
 
 def points():
-    """Typical first, then each axis on its own with the other two typical."""
+    """Typical first, then each axis on its own with the other two typical, the ends before the middles."""
     found = [("typical", {"fet": 0.0, "res": 0.0, "cap": 0.0})]
-    for axis in FILES:
-        for step in STEPS[axis]:
-            factors = {"fet": 0.0, "res": 0.0, "cap": 0.0}
-            factors[axis] = step
-            found.append((axis, factors))
+    for step in sorted({step for steps in STEPS.values() for step in steps}, key=lambda step: -abs(step)):
+        for axis in FILES:
+            if step in STEPS[axis]:
+                factors = {"fet": 0.0, "res": 0.0, "cap": 0.0}
+                factors[axis] = step
+                found.append((axis, factors))
     return found
 
 
@@ -112,43 +114,69 @@ def sweep_point(task):
     return row
 
 
+def write_rows(path, rows):
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
 def main():
     environment = bench.Environment.from_signoff()
     if (environment.temp, environment.vdd) != SEARCH:
         raise bench.BenchError("the process sweep runs at the tt corner only")
+    conditions = (SEARCH,) + HELD
+    order = points()
+    headers = {point_name(factors): derived_header(environment.header, factors, environment.folder / point_name(factors))
+               for _, factors in order[1:]}
+    table = environment.folder / "model_process.csv"
 
+    # Jobs go to the pool one at a time, so a point's model runs start as soon as its decks are done and
+    # every finished point is in the table even if the run is cut short.
+    typical, characterised, rows = {}, {point_name(factors): {} for _, factors in order[1:]}, []
+    waiting = [("typical", condition) for condition in conditions]
+    waiting += [(point_name(factors), condition) for _, factors in order[1:] for condition in conditions]
+    running = {}
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        headers = {point_name(factors): derived_header(environment.header, factors,
-                                                       environment.folder / point_name(factors))
-                   for _, factors in points()[1:]}
+        while waiting or running:
+            # submit the first ready job while a worker is free
+            while len(running) < WORKERS:
+                ready = next((job for job in waiting if job[0] in ("typical", "model")
+                              or job[1] in typical), None)
+                if ready is None:
+                    break
+                waiting.remove(ready)
+                kind, subject = ready[0], ready[1]
+                if kind == "typical":
+                    future = pool.submit(characterise_typical, (environment, subject))
+                elif kind == "model":
+                    axis, factors = subject
+                    by_condition = typical if axis == "typical" else characterised[point_name(factors)]
+                    future = pool.submit(sweep_point, (axis, factors, by_condition))
+                else:
+                    future = pool.submit(characterise_point, (environment, headers[kind], kind, subject,
+                                                              typical[subject]))
+                running[future] = ready
 
-        # typical point in full at every condition, each followed by the other points at that condition
-        # The points queue behind the typical runs as each finishes, so no worker waits.
-        typical, jobs = {}, {}
-        started = {pool.submit(characterise_typical, (environment, condition)): condition
-                   for condition in (SEARCH,) + HELD}
-        for job in as_completed(started):
-            condition, parameters = job.result()
-            typical[condition] = parameters
-            print(f"model_process: typical point characterised at {condition[0]:g} C, {condition[1]:g} V", flush=True)
-            for name, header in headers.items():
-                jobs[name, condition] = pool.submit(characterise_point, (environment, header, name, condition,
-                                                                         parameters))
-        characterised = {"typical": typical}
-        for (name, condition), job in jobs.items():
-            characterised.setdefault(name, {})[condition] = job.result()
-        print("model_process: every point characterised", flush=True)
+            # collect one finished job and queue what it unblocks
+            future = next(as_completed(running))
+            kind, subject = running.pop(future)
+            result = future.result()
+            if kind == "typical":
+                typical[subject] = result[1]
+                print(f"model_process: typical point characterised at {subject[0]:g} C, {subject[1]:g} V", flush=True)
+                if len(typical) == len(conditions):
+                    waiting.insert(0, ("model", order[0]))
+            elif kind == "model":
+                rows.append(result)
+                write_rows(table, sorted(rows, key=lambda row: (AXES.index(row["axis"]), row.get(row["axis"], 0.0))))
+            else:
+                characterised[kind][subject] = result
+                if len(characterised[kind]) == len(conditions):
+                    point = next(item for item in order if point_name(item[1]) == kind)
+                    waiting.insert(0, ("model", point))
 
-        # code search and held frequencies on the model
-        tasks = [(axis, factors, characterised["typical" if axis == "typical" else point_name(factors)])
-                 for axis, factors in points()]
-        rows = list(pool.map(sweep_point, tasks))
-
-    with (environment.folder / "model_process.csv").open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
-        writer.writeheader()
-        writer.writerows(rows)
-    print(f"model_process: wrote {environment.folder / 'model_process.csv'}")
+    print(f"model_process: wrote {table}")
     bench.print_figures({"held_min_mhz": min(row["held_min_mhz"] for row in rows),
                          "held_max_mhz": max(row["held_max_mhz"] for row in rows),
                          "untrimmed_min_mhz": min(row["untrimmed_mhz"] for row in rows),
