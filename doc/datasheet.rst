@@ -120,8 +120,9 @@ Curves
 
    Frequency against code at 27 °C and 1.8 V (code search runs of the osc and trim testbenches,
    30 µs each, extracted core). Large points are the corners without mismatch and small points the
-   mismatch samples. Only the codes that the search visited are shown. The dashed line is the search
-   target and the grey band the frequency limit. Drawn by doc/plot_curves.py.
+   mismatch samples. Only the codes that the search visited are shown. The lines are the behavioural
+   model at every code from doc/model_tuning.csv (``make model-tuning``, see doc/model.rst). The dashed
+   line is the search target and the grey band the frequency limit. Drawn by doc/plot_curves.py.
 
 .. figure:: plots/drift.png
    :width: 90%
@@ -135,9 +136,11 @@ Curves
 .. figure:: plots/spectrum.png
    :width: 80%
 
-   Harmonics of I and Q at tt over the last 20 cycles of the osc testbench (extracted core). Lines
-   below about −110 dBc are at the numerical floor of a 20-cycle record. Drawn by doc/plot_curves.py,
-   which overlays the model's long spectrum when the model testbench has written it.
+   Spectrum of I and Q at tt, code 3, 27 °C and 1.8 V. The lines are the behavioural model over 1000
+   settled cycles with a Hann window, drawn as the highest bin in each 20 kHz band (``make
+   model-spectrum``, doc/model_spectrum.csv). The points are the harmonics of the last 20 cycles of the
+   osc testbench on transistors (extracted core), whose numerical floor is about −110 dBc. Drawn by
+   doc/plot_curves.py.
 
 .. figure:: plots/qosc_core_layout.png
    :width: 70%

@@ -61,7 +61,7 @@ def collect(name, run, target=None):
     # first line names the run that made the table
     source = f"signoff sim benches/model.toml {bench} --corner {','.join(corners)} --out {run}"
     with target.open("w", newline="") as handle:
-        handle.write(f"# written by doc/model_tables.py from `{source}` at commit {commit()}: {about}\n")
+        handle.write(f"# written by doc/model_tables.py at commit {commit()} from `{source}`: {about}\n")
         writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)

@@ -33,7 +33,8 @@ def test_tuning_rows_of_every_corner_are_collected(tmp_path):
     target = tmp_path / "model_tuning.csv"
     model_tables.collect("tuning", run, target)
     lines = target.read_text().splitlines()
-    assert lines[0].startswith("# written by doc/model_tables.py from `signoff sim benches/model.toml model_tuning")
+    assert lines[0].startswith("# written by doc/model_tables.py at commit ")
+    assert "from `signoff sim benches/model.toml model_tuning" in lines[0]
     assert lines[1] == HEADER.strip()
     assert len(lines) == 2 + 6
     assert lines[-1].startswith("fast_hot,27.0,1.8,4,0.951")

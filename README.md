@@ -152,6 +152,9 @@ Other targets:
 | `make crossings` | runs the whole circuit and the shortest block benches at the crossings of the specification's ranges |
 | `make headroom` | lists the saturation margin of every MOSFET on settled cycles at slow_cold |
 | `make phase-noise` | estimates the core's phase noise from .noise of the extracted qosc_core at tt, slow_cold and fast_hot and writes doc/phase_noise.csv (see doc/phase_noise.rst) |
+| `make model-tuning` | runs the behavioural model at every code at each corner over −20, 27 and 85 °C and 1.62, 1.8 and 1.98 V, and writes doc/model_tuning.csv and the model lines of doc/plots/freq_code.png (see doc/model.rst) |
+| `make model-spectrum` | runs the model at tt, code 3 for 1000 settled cycles and writes doc/model_spectrum.csv and doc/plots/spectrum.png |
+| `make model-process` | moves the kit's continuous corner factor of the transistors, resistors and capacitors one at a time on the model, and writes doc/model_process.csv and doc/plots/model_process.png |
 | `make datasheet` | rewrites doc/characteristics.rst, the results table above and the datasheet's plots from the runs in build/signoff (RUN and CORE_RUN) |
 
 ## Repository
