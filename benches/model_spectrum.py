@@ -13,10 +13,10 @@ from model import characterise, qosc  # noqa: E402
 from pohquadtone import bench, measure  # noqa: E402
 
 CYCLES = 1000
-STOP_US = 1150.0
-RECORD_FROM_US = 100.0
-# the first analysed cycle must start after the model's lock
-EARLIEST_US = 120.0
+STOP_US = 1300.0
+RECORD_FROM_US = 200.0
+# the first analysed cycle must start well after the model's lock
+EARLIEST_US = 250.0
 HIGHEST_ORDER = 10
 TRACE_BAND = 0.02
 
@@ -47,10 +47,15 @@ def main():
     if first < EARLIEST_US * 1e-6:
         raise measure.MeasurementError(f"the analysis starts at {1e6 * first:.1f} us, before {EARLIEST_US:g} us")
     frequency_mhz = CYCLES / (last - first) / 1e6
+    ends, swings = measure.envelope(waves["out_q"], start=first)
+    inside = ends <= last + 1e-9
+    drift = float((swings[inside].max() - swings[inside].min()) / swings[inside].mean())
     print(f"model_spectrum: {CYCLES} cycles from {1e6 * first:.1f} to {1e6 * last:.1f} us, {frequency_mhz:.5f} MHz")
 
     # harmonics, largest spur and a banded trace of each output
-    rows, traces, figures = [], {}, {"freq_mhz": frequency_mhz, "first_us": 1e6 * first, "cycles": CYCLES}
+    rows, traces = [], {}
+    figures = {"freq_mhz": frequency_mhz, "first_us": 1e6 * first, "cycles": CYCLES, "amp_q_mvpp": 1e3 * swings[inside].mean(),
+               "envelope_drift_pct": 100.0 * drift}
     for name, short in (("out_i", "i"), ("out_q", "q")):
         orders, levels = measure.spectrum_dbc(waves[name], first, last, CYCLES)
         for order in range(2, HIGHEST_ORDER + 1):

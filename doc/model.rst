@@ -1,0 +1,185 @@
+Behavioural model
+=================
+
+The model in model/qosc.py is a set of thirteen ordinary differential equations for the VDGA core and
+its amplitude loop. Every coefficient comes from block testbenches of the extracted qosc_core and the
+schematics of the loop blocks at one temperature, supply and process point (model/characterise.py), so
+you run the model only after characterising it at the condition you want. At tt, code 3, 27 °C and
+1.8 V it runs at 0.989 MHz against 0.988 MHz on transistors. One model run of 150 µs takes about 8 s of
+one core, against minutes for the whole circuit, which is what makes the sweeps below affordable.
+
+Equations
+---------
+
+Voltages z, x and w are taken about vmid. C_z and C_x grow with the code by the units that it switches
+in (0 to 7 units on top of the eight fixed ones):
+
+.. math::
+
+   C_z(n) = C_{z0} + n\,C_{zu}, \qquad C_x(n) = C_{x0} + n\,C_{xu}
+
+The three core nodes obey
+
+.. math::
+
+   C_z \dot z &= F_A(w_a - x_a) - g_z z \\
+   C_x \dot x &= F_B(z_b) - g_x x \\
+   C_w \dot w &= I_{so}(v_s) + F_{B2}(z_{b2}) - F_{B2}(0) - s\,\big(F_C(w_c) - F_C(0)\big)
+
+where g_z contains R1 and the output conductances at z, and g_x those at x. Each transconductor input
+is a lagged copy of its node, τ·ẏ_lag = y − y_lag, with its own τ for gmA's two inputs (w_a, x_a), the
+two outputs of gmB (z_b, z_b2) and gmC (w_c). A transconductor's current is the cubic fit of its DC
+sweep within ±0.1 V,
+
+.. math::
+
+   F(u) = g_0 + g_1 u + g_2 u^2 + g_3 u^3 ,
+
+and beyond ±0.1 V the swept table takes over, so the tails keep the cell's limiting. The scale s of
+gmC is set by the loop through vtoi, s = G_C(I_vtoi(v_ctl)) / G_C(I_c0), where G_C is gmC against its
+bias current and I_c0 is the bias at which the core was characterised.
+
+The two holds of peak_det follow the static hold level H_k(x) of the DC sweep with an exponential
+attack against a constant droop D,
+
+.. math::
+
+   \dot h_k = D\,\min\!\big(300,\; e^{(H_k(x) - h_k)/nU_T} - 1\big), \qquad
+   e = \tfrac12 (h_1 + h_2) + \Delta_h - v_{rep}
+
+and e drives agc_amp's error stage, whose two output currents I_s(e) and I_m(e) are tabulated. The PI
+network, with its summing node s at virtual ground, gives
+
+.. math::
+
+   C_i \dot m &= I_m(e) + (v_{ctl} - m)/R_z \\
+   C_r \dot v_{ctl} &= -I_s(e) - C_i \dot m
+
+with v_ctl held within 0 and vdd. q_servo integrates its input current on C_servo,
+C_servo·v̇_s = I_si(x), and feeds I_so(v_s) into w. The run starts from a quiet core with 1 mV on x,
+both holds 50 mV below their rest level and the integrator empty. LSODA integrates it with a 10 ns
+largest step, and the outputs are sampled every 5 ns.
+
+Characterisation
+----------------
+
+model.characterise.characterise(header, netlist, folder, temp, vdd, label) runs three ngspice decks
+with the header and netlist that signoff gives a command bench, and returns a Parameters object.
+
+==============  ======================================================  =========================================
+deck            what it runs                                            what it gives
+==============  ======================================================  =========================================
+core            extracted qosc_core at code 0 with z, x and w held at   C_z0, C_x0, C_w, the lags, F_A, F_B,
+                vmid, peak_det and q_servo on x and w, 0.1 pF loads;    F_B2, F_C, g_z, g_x, G_C, the hold levels
+                AC at 1 MHz, DC sweeps of ±150 mV, gmC bias sweep,      H_k, v_rep, the servo currents, and the
+                and AC again at code 1                                  unit capacitances
+loop            vtoi, agc_amp's error stage and PI network, and R1,     I_vtoi, I_s, I_m, R_z, C_i, C_r, C_servo
+                each alone                                              and R1
+detector        peak_det on a 1 MHz sine stepped 50, 40, 60 and 30 mV   D, and nU_T fitted to the 50 mV level
+==============  ======================================================  =========================================
+
+The lags come from the phase of each transfer at 1 MHz. gmC's lag and C_w are split from the real and
+imaginary parts of the w node's admittance. The core deck takes about 2.5 minutes of one core and the
+other two about 30 s together.
+
+For the process sweep, characterise also takes loop_from, a Parameters object from another point. It
+then runs the core deck alone and copies the loop and detector parameters (I_vtoi, I_s, I_m, R_z, C_i,
+C_r, C_servo, D and nU_T) from that object.
+
+What the model leaves out
+-------------------------
+
+* Noise of any kind and device mismatch.
+* The supply ramp, bias_cgm's start-up and vtoi's hold until bias_ok. The model starts with the bias
+  already up.
+* The estimated wire loads between blocks, which the whole-circuit benches add.
+* Capacitance that moves with the swing, and any lag that is not a single pole at 1 MHz.
+* A code change while running. The code is fixed for a run.
+* Supply current.
+
+Make targets
+------------
+
+Three targets run the model outside CI through benches/model.toml, a development configuration with the
+sign-off corners tt, slow_cold (ss, high R and C) and fast_hot (ff, low R and C). Each bench
+characterises at its own temperatures and supplies, so the corner's own temperature and supply are not
+used. doc/model_tables.py collects each run's CSV into a committed table whose first line names the run
+and the commit, and doc/plot_curves.py draws the plots.
+
+===================  =========================  =====================================  ======================
+target               bench                      table and plot                         run time
+===================  =========================  =====================================  ======================
+make model-tuning    benches/model_tuning.py    doc/model_tuning.csv, freq_code.png    35 minutes on 3 cores
+make model-spectrum  benches/model_spectrum.py  doc/model_spectrum.csv, spectrum.png   SPECTRUM_TIME
+make model-process   benches/model_process.py   doc/model_process.csv,                 PROCESS_TIME
+                                                model_process.png
+===================  =========================  =====================================  ======================
+
+The plots are drawn with the whole sign-off run given as RUN (``make model-tuning
+RUN=build/signoff/pohquadtone``), from which the transistor points are taken. Without it, only the
+model is drawn.
+
+Tuning sweep
+~~~~~~~~~~~~
+
+At each corner the bench characterises at −20, 27 and 85 °C and 1.62, 1.8 and 1.98 V (nine
+characterisations) and runs every code for 100 µs. The frequency is read on the last 10 cycles, as the
+code search reads it. The table below takes, at each corner, the code that the search would choose at
+27 °C and 1.8 V, and gives the model's frequency at that code over all nine conditions. The transistor
+column is the code search of the whole sign-off run (30 µs runs) at the same code.
+
+=========  ====  =====================  ==================  =======================  =================
+corner     code  model, 27 °C, 1.8 V    transistors         model, −20 to 85 °C,     codes 0 and 7,
+                                                            1.62 to 1.98 V           27 °C, 1.8 V
+=========  ====  =====================  ==================  =======================  =================
+tt         3     0.989 MHz              0.986 MHz           0.953 to 1.008 MHz       1.294, 0.752 MHz
+slow_cold  0     1.028 MHz              1.025 MHz           0.991 to 1.047 MHz       1.028, 0.582 MHz
+fast_hot   7     0.995 MHz              0.994 MHz           0.960 to 1.012 MHz       1.695, 0.995 MHz
+=========  ====  =====================  ==================  =======================  =================
+
+Over the three corners the held code stays within 0.953 and 1.047 MHz, against 0.954 and 1.043 MHz
+from the transistor trim bench at its four supply and temperature points, and inside the 0.92 to
+1.08 MHz limit. The model's frequency rises with supply at every corner and code, and with temperature
+at every code the search can choose, so the extremes of the held code lie at −20 °C, 1.62 V and at
+85 °C, 1.98 V. The process sweep relies on this.
+
+Note that 100 µs is short of the model's lock at most points. The envelope still moves by more than
+1 percent over the last ten cycles at 161 of the 216 points (running is 0), so the amp_q_mvpp column
+is not a settled amplitude. At slow_cold, −20 °C and 1.62 V, codes 6 and 7 give fewer than ten cycles
+in 100 µs and have no frequency (nan). The search never chooses them there.
+
+Long spectrum
+~~~~~~~~~~~~~
+
+The bench characterises at tt, 27 °C and 1.8 V, runs code 3 for 1150 µs and takes the last 1000 whole
+cycles between rising crossings of out_q, which start well after the lock. Each output is resampled
+with a cubic spline to 64 points a cycle, because linear interpolation of the 5 ns record would show as
+harmonics near −80 dBc, and then Hann-windowed and transformed (pohquadtone.measure.spectrum_dbc).
+Harmonics are read as the power of their window lobe against the fundamental's. The largest spur is the
+highest bin up to 10 MHz that lies more than three bins from DC and from every harmonic.
+
+SPECTRUM_RESULTS
+
+Process sweep
+~~~~~~~~~~~~~
+
+The kit's continuous models take the process corner as one factor, corner_factor, in each of the
+parameter files parameters_fet_*.spice, parameters_res_*.spice and parameters_cap_*.spice. The bench
+moves each axis on its own between −1 and +1 (fet from ss to ff, res and cap from low to high) with the
+other two typical. For each point it writes a header in its run folder in which the three parameter
+files are copies of the kit's, each with corner_factor renamed to fet_factor, res_factor or cap_factor.
+A negative factor selects the ss or low file with the factor's size, a positive one the ff or high
+file. Nothing of the kit is committed or edited. Note that the fet files also move the polysilicon
+width (sw_polycd), which narrows or widens res_high_po, so the fet axis moves R1 and the bias
+resistors a little as well.
+
+At each point the model is characterised at 27 °C, 1.8 V and at the two diagonal corners −20 °C,
+1.62 V and 85 °C, 1.98 V, where the tuning sweep puts the extremes of the held code. The bench then
+searches the code on the model at 27 °C and 1.8 V against pohquadtone.bench.search_target_mhz()
+(1.0076 MHz), as benches/model.py does, and runs that code for 120 µs at the two corners. untrimmed_mhz
+is code 3 at 27 °C and 1.8 V. To save CPU, only the typical point is characterised in full. Every
+other point runs the core deck alone and reuses the typical point's loop and detector parameters at
+the same temperature and supply (loop column). Its frequencies are therefore those of its own core with
+the typical amplitude loop.
+
+PROCESS_RESULTS
