@@ -248,19 +248,22 @@ def model_process(run, target):
         found = sorted([row for row in rows if row["axis"] == axis] + [typical], key=lambda row: float(row[axis]))
         factors = [float(row[axis]) for row in found]
 
-        # untrimmed frequency, then the held range at the chosen code
+        # untrimmed frequency, then the held extremes at the chosen code
         untrimmed_axes.plot(factors, [float(row["untrimmed_mhz"]) for row in found], "o-", color=color, ms=4,
                             label=axis)
-        held_axes.fill_between(factors, [float(row["held_min_mhz"]) for row in found],
-                               [float(row["held_max_mhz"]) for row in found], color=color, alpha=0.25)
-        held_axes.plot(factors, [float(row["held_worst_mhz"]) for row in found], "o-", color=color, ms=4,
-                       label=axis)
+        held_axes.plot(factors, [float(row["held_max_mhz"]) for row in found], "o-", color=color, ms=4, label=axis)
+        held_axes.plot(factors, [float(row["held_min_mhz"]) for row in found], "s--", color=color, ms=4)
 
-    held_axes.axhspan(*FREQ_LIMITS, color="0.92", zorder=0)
-    untrimmed_axes.set_xlabel("corner factor (-1 ss or low, +1 ff or high)")
-    untrimmed_axes.set_ylabel("code 3 at 27 C, 1.8 V (MHz)")
-    held_axes.set_xlabel("corner factor (-1 ss or low, +1 ff or high)")
-    held_axes.set_ylabel("held code, -20 to 85 C, 1.62 to 1.98 V (MHz)")
+    for limit in FREQ_LIMITS:
+        held_axes.axhline(limit, color="black", lw=0.8, ls=":")
+    held_axes.set_ylim(FREQ_LIMITS[0] - 0.02, FREQ_LIMITS[1] + 0.02)
+    untrimmed_axes.set_xlabel("corner factor")
+    untrimmed_axes.set_ylabel("code 3, 27 C, 1.8 V (MHz)")
+    held_axes.set_xlabel("corner factor")
+    held_axes.set_ylabel("held code (MHz)")
+    held_axes.plot([], [], "ko-", ms=4, label="85 C, 1.98 V")
+    held_axes.plot([], [], "ks--", ms=4, label="-20 C, 1.62 V")
+    held_axes.legend(loc="lower left", fontsize=7, ncol=2)
     untrimmed_axes.legend(loc="upper left", fontsize=7)
     save(figure, target)
 
