@@ -19,8 +19,8 @@ FILES = {"fet": ("parameters_fet_ss", "parameters_fet_tt", "parameters_fet_ff"),
 # res and cap move f almost as 1/R and 1/C, so their ends are enough
 STEPS = {"fet": (-1.0, -0.5, 0.5, 1.0), "res": (-1.0, 1.0), "cap": (-1.0, 1.0)}
 SEARCH = (bench.SEARCH_TEMP, bench.SEARCH_VDD)
-# The model's frequency rises with temperature and with supply at every corner (doc/model_tuning.csv), so
-# the held extremes lie at the two diagonal corners and the other two are left out to save CPU.
+# At every code that the search can choose, the model's lowest and highest frequency lie at these two
+# corners (doc/model_tuning.csv), so the other two are left out to save CPU.
 HELD = ((-20.0, 1.62), (85.0, 1.98))
 SEARCH_STOP_US = 100.0
 HELD_STOP_US = 120.0

@@ -37,7 +37,7 @@ sweep within ±0.1 V,
 
 and beyond ±0.1 V the swept table takes over, so the tails keep the cell's limiting. The scale s of
 gmC is set by the loop through vtoi, s = G_C(I_vtoi(v_ctl)) / G_C(I_c0), where G_C is gmC against its
-bias current and I_c0 is the bias at which the core was characterised.
+bias current and I_c0 is gmC's bias in the core deck, which is set equal to ib_a.
 
 The two holds of peak_det follow the static hold level H_k(x) of the DC sweep with an exponential
 attack against a constant droop D,
@@ -96,6 +96,7 @@ What the model leaves out
 * Capacitance that moves with the swing, and any lag that is not a single pole at 1 MHz.
 * A code change while running. The code is fixed for a run.
 * Supply current.
+* The source impedances of vmid and vref_amp, which are ideal in every deck.
 
 Make targets
 ------------
@@ -110,8 +111,8 @@ and the commit, and doc/plot_curves.py draws the plots.
 target               bench                      table and plot                         run time
 ===================  =========================  =====================================  ======================
 make model-tuning    benches/model_tuning.py    doc/model_tuning.csv, freq_code.png    35 minutes on 3 cores
-make model-spectrum  benches/model_spectrum.py  doc/model_spectrum.csv, spectrum.png   SPECTRUM_TIME
-make model-process   benches/model_process.py   doc/model_process.csv,                 PROCESS_TIME
+make model-spectrum  benches/model_spectrum.py  doc/model_spectrum.csv, spectrum.png   5 minutes on 1 core
+make model-process   benches/model_process.py   doc/model_process.csv,                 20 minutes on 3 cores
                                                 model_process.png
 ===================  =========================  =====================================  ======================
 
@@ -139,26 +140,52 @@ fast_hot   7     0.995 MHz              0.994 MHz           0.960 to 1.012 MHz  
 
 Over the three corners the held code stays within 0.953 and 1.047 MHz, against 0.954 and 1.043 MHz
 from the transistor trim bench at its four supply and temperature points, and inside the 0.92 to
-1.08 MHz limit. The model's frequency rises with supply at every corner and code, and with temperature
-at every code the search can choose, so the extremes of the held code lie at −20 °C, 1.62 V and at
-85 °C, 1.98 V. The process sweep relies on this.
+1.08 MHz limit. At every corner and code except codes 5 to 7 at slow_cold, the lowest of the nine
+frequencies lies at −20 °C, 1.62 V and the highest at 85 °C, 1.98 V. The process sweep relies on this.
 
 Note that 100 µs is short of the model's lock at most points. The envelope still moves by more than
 1 percent over the last ten cycles at 161 of the 216 points (running is 0), so the amp_q_mvpp column
 is not a settled amplitude. At slow_cold, −20 °C and 1.62 V, codes 6 and 7 give fewer than ten cycles
-in 100 µs and have no frequency (nan). The search never chooses them there.
+in 100 µs and have no frequency (nan). They start late rather than not at all: rerun for 300 µs from the
+same characterisation, they lock at 0.611 and 0.574 MHz after about 145 µs. The search never chooses
+them there.
 
 Long spectrum
 ~~~~~~~~~~~~~
 
-The bench characterises at tt, 27 °C and 1.8 V, runs code 3 for 1150 µs and takes the last 1000 whole
+The bench characterises at tt, 27 °C and 1.8 V, runs code 3 for 1300 µs and takes the last 1000 whole
 cycles between rising crossings of out_q, which start well after the lock. Each output is resampled
 with a cubic spline to 64 points a cycle, because linear interpolation of the 5 ns record would show as
 harmonics near −80 dBc, and then Hann-windowed and transformed (pohquadtone.measure.spectrum_dbc).
 Harmonics are read as the power of their window lobe against the fundamental's. The largest spur is the
 highest bin up to 10 MHz that lies more than three bins from DC and from every harmonic.
 
-SPECTRUM_RESULTS
+In the run of doc/model_spectrum.csv the 1000 cycles run from 289 to 1300 µs at 0.98933 MHz, with Q
+at 101.9 mVpp and its envelope moving 0.010 percent over the window. The transistor column is the last
+20 cycles of the osc bench at tt in the whole sign-off run of the characteristics table.
+
+=========  ==============  ==============  ====================  ====================
+harmonic   I, model (dBc)  Q, model (dBc)  I, transistors (dBc)  Q, transistors (dBc)
+=========  ==============  ==============  ====================  ====================
+2          −63.5           −63.3           −66.5                 −60.8
+3          −55.5           −66.0           −61.0                 −69.0
+4          −122.2          −122.2          −114.8                −103.1
+5          −78.1           −105.9          −90.9                 −107.3
+7          −97.1           −131.9          −111.8                −130.8
+THD        0.18 %          0.084 %         0.101 %               0.097 %
+=========  ==============  ==============  ====================  ====================
+
+The model puts the third harmonic of I 5.5 dB above the transistors, so its THD of I is nearly twice
+theirs. Q agrees within 3 dB at the second and third harmonics. Harmonics 6, 8 and 10 lie below −130 dBc. The
+largest spur, at −114 dBc on both outputs, sits 6 kHz above the carrier on the skirt of the
+fundamental. Away from that skirt, the bins between the harmonics lie near −140 dBc. The model has no noise, so this floor is the
+numerical one of the integration and not a property of the circuit.
+
+.. figure:: plots/spectrum.png
+   :width: 80%
+
+   The model's spectrum of I and Q (lines, highest bin in each 20 kHz band) with the transistor
+   harmonics of the osc bench (points). Drawn by doc/plot_curves.py.
 
 Process sweep
 ~~~~~~~~~~~~~
@@ -182,4 +209,38 @@ other point runs the core deck alone and reuses the typical point's loop and det
 the same temperature and supply (loop column). Its frequencies are therefore those of its own core with
 the typical amplitude loop.
 
-PROCESS_RESULTS
+=======  ======  ====  ==================  ===================  ===================  =====================
+axis     factor  code  code 3, 27 °C,      chosen code, 27 °C,  −20 °C, 1.62 V       85 °C, 1.98 V
+                       1.8 V (MHz)         1.8 V (MHz)          (MHz)                (MHz)
+=======  ======  ====  ==================  ===================  ===================  =====================
+typical  0       3     0.989               0.989                0.955                1.008
+fet      −1      3     1.017               1.017                0.987                1.032
+fet      −0.5    3     1.003               1.003                0.971                1.020
+fet      +0.5    3     0.975               0.975                0.938                0.996
+fet      +1      2     0.960               1.043                1.000                1.067
+res      −1      5     1.196               1.034                1.004                1.030
+res      +1      1     0.814               0.981                0.935                1.020
+cap      −1      4     1.103               1.024                0.988                1.044
+cap      +1      2     0.891               0.968                0.935                0.987
+=======  ======  ====  ==================  ===================  ===================  =====================
+
+.. figure:: plots/model_process.png
+   :width: 90%
+
+   Code 3 at 27 °C and 1.8 V (left), and the held code at the two diagonal corners (right), against
+   each corner factor with the other two typical. The dotted lines are the 0.92 and 1.08 MHz limit.
+   From doc/model_process.csv, drawn by doc/plot_curves.py.
+
+R moves the untrimmed frequency most, from 1.196 MHz at res −1 to 0.814 MHz at res +1, because gmA
+and gmB follow 1/R through the constant-gm reference. The transistors move it least, and in the
+direction you may not expect: ss runs faster (1.017 MHz) than ff (0.960 MHz). The cause has not been
+traced. A part of it is the polysilicon width in the fet files, which at ss widens res_high_po by
+about 0.01 µm and lowers it by about 0.8 percent. After trimming, every
+point stays within 0.935 and 1.067 MHz. The low end is set by high R or high C at −20 °C and 1.62 V,
+the high end by ff at 85 °C and 1.98 V, where the trim step (8.7 percent between codes 2 and 3) leaves
+the search point at 1.043 MHz. The held window, taken against the frequency at the search point,
+widens from 5.4 percent at typical to 8.7 percent at res +1, so R also sets the model's drift over
+supply and temperature.
+
+Away from typical these figures use the typical point's amplitude loop, and the held code is judged at
+two of the four supply and temperature corners, so they are an estimate for the whole corner space.
