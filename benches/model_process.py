@@ -129,8 +129,10 @@ def main():
         raise bench.BenchError("the process sweep runs at the tt corner only")
     conditions = (SEARCH,) + HELD
     order = points()
-    headers = {point_name(factors): derived_header(environment.header, factors, environment.folder / point_name(factors))
-               for _, factors in order[1:]}
+    headers = {}
+    for _, factors in order[1:]:
+        name = point_name(factors)
+        headers[name] = derived_header(environment.header, factors, environment.folder / name)
     table = environment.folder / "model_process.csv"
 
     # Jobs go to the pool one at a time, so a point's model runs start as soon as its decks are done and

@@ -54,8 +54,8 @@ def main():
 
     # harmonics, largest spur and a banded trace of each output
     rows, traces = [], {}
-    figures = {"freq_mhz": frequency_mhz, "first_us": 1e6 * first, "cycles": CYCLES, "amp_q_mvpp": 1e3 * swings[inside].mean(),
-               "envelope_drift_pct": 100.0 * drift}
+    figures = {"freq_mhz": frequency_mhz, "first_us": 1e6 * first, "cycles": CYCLES,
+               "amp_q_mvpp": 1e3 * swings[inside].mean(), "envelope_drift_pct": 100.0 * drift}
     for name, short in (("out_i", "i"), ("out_q", "q")):
         orders, levels = measure.spectrum_dbc(waves[name], first, last, CYCLES)
         for order in range(2, HIGHEST_ORDER + 1):

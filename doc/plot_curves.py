@@ -28,7 +28,7 @@ TRIM_CYCLES = 10
 SETTLED_DRIFT = 0.01
 HARMONICS = 10
 DOC = Path(__file__).resolve().parent
-MODEL_TRACE = DOC.parent / "build" / "signoff" / "model_spectrum" / "spec" / "model_spectrum" / "tt" / "model_spectrum_trace.csv"
+MODEL_TRACE = DOC.parent / "build/signoff/model_spectrum/spec/model_spectrum/tt/model_spectrum_trace.csv"
 AXIS_COLORS = {"fet": "tab:purple", "res": "tab:orange", "cap": "tab:cyan"}
 
 
