@@ -25,6 +25,7 @@ ROLES = {
     "ag_gm2": [(r"xmb[23][b-d]", "series stack")],
     "agc_error": [(r"xmi[67]", "series stack"), (r"xmf(7|13)", "dead-zone threshold")],
     "agc_ref": [(r"xmr[34]", "series stack")],
+    "peak_det": [(r"xmc(6|13)", "release threshold")],
 }
 
 

@@ -30,18 +30,20 @@ XMB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.1
 XMQ1 dq1 in tq1 vss sky130_fd_pr__nfet_01v8_lvt W=13 L=2 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 XMQ2 dq2 vmid tq2 vss sky130_fd_pr__nfet_01v8_lvt W=13 L=2 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 XRQD tq1 tq2 vss sky130_fd_pr__res_high_po W=1.41 L=22
+* loads of 40 units each
+* The drop follows ib_det times R, which the constant-gm bias makes largest at ss, 85 C and low R.
+* With 48 units MR1 kept only 72 mV of VDS there at 1.62 V, the reference compressed by a third
+* and Q locked at 60 mVpp.
 XRLQ11 vdd lq11 vss peak_det_r8
 XRLQ12 lq11 lq12 vss peak_det_r8
 XRLQ13 lq12 lq13 vss peak_det_r8
 XRLQ14 lq13 lq14 vss peak_det_r8
-XRLQ15 lq14 lq15 vss peak_det_r8
-XRLQ16 lq15 dq1 vss peak_det_r8
+XRLQ15 lq14 dq1 vss peak_det_r8
 XRLQ21 vdd lq21 vss peak_det_r8
 XRLQ22 lq21 lq22 vss peak_det_r8
 XRLQ23 lq22 lq23 vss peak_det_r8
 XRLQ24 lq23 lq24 vss peak_det_r8
-XRLQ25 lq24 lq25 vss peak_det_r8
-XRLQ26 lq25 dq2 vss peak_det_r8
+XRLQ25 lq24 dq2 vss peak_det_r8
 
 * pre-gain, reference path
 XMR1 dr1 vref_amp tr1 vss sky130_fd_pr__nfet_01v8_lvt W=13 L=2 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
@@ -51,14 +53,12 @@ XRLR11 vdd lr11 vss peak_det_r8
 XRLR12 lr11 lr12 vss peak_det_r8
 XRLR13 lr12 lr13 vss peak_det_r8
 XRLR14 lr13 lr14 vss peak_det_r8
-XRLR15 lr14 lr15 vss peak_det_r8
-XRLR16 lr15 dr1 vss peak_det_r8
+XRLR15 lr14 dr1 vss peak_det_r8
 XRLR21 vdd lr21 vss peak_det_r8
 XRLR22 lr21 lr22 vss peak_det_r8
 XRLR23 lr22 lr23 vss peak_det_r8
 XRLR24 lr23 lr24 vss peak_det_r8
-XRLR25 lr24 lr25 vss peak_det_r8
-XRLR26 lr25 dr2 vss peak_det_r8
+XRLR25 lr24 dr2 vss peak_det_r8
 
 * hold followers and replica
 XMH1 vdd dq2 h1 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

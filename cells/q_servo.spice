@@ -12,9 +12,11 @@ XM1 d1c in t1 vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 p
 XM2 d2c vmid t1 vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascodes on vmid, low VT and wide so the pair keeps about 0.15 V of VDS
-* Without them the pair's VDS mismatch set about -2.3 mV of systematic offset.
-XM1C d1 vmid d1c vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XM2C vint vmid d2c vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* Without them the pair's VDS mismatch set about -2.3 mV of systematic offset. W=16 puts the
+* cascode deeper in weak inversion, which keeps M1 50 mV clear of VDSAT at slow_cold with Q at
+* its positive peak, where the sense pair's source rises and W=4 left 48 mV.
+XM1C d1 vmid d1c vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM2C vint vmid d2c vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * p mirror in strong inversion, so its offset is divided by the pair's higher gm/ID
 XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
