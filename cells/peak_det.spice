@@ -111,10 +111,10 @@ XCF1 vdet vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
 * Each hold has its own degenerated pair against the replica hold, and the two pairs sum their
 * currents into pr and into pq. Because each pair is odd about its balance, a Q offset that lifts
 * one hold and lowers the other leaves the crossing at mean(h1, h2) = h3, so the release ignores it.
-XMC1A pr h1 ta vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2A pq h3 tc vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC1B pr h2 tb vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2B pq h3 td vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC1A pr h1 ta vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMC2A pq h3 tc vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMC1B pr h2 tb vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMC2B pq h3 td vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XRCA1 ta rca1 vss peak_det_r8
 XRCA2 rca1 rca2 vss peak_det_r8
 XRCA3 rca2 rca3 vss peak_det_r8
@@ -125,6 +125,8 @@ XRCB3 rcb2 rcb3 vss peak_det_r8
 XRCB4 rcb3 td vss peak_det_r8
 
 * release tails, 1.25 uA each
+* The pairs above are W=8 rather than W=4, which lowers their VGS by about 20 mV and keeps these
+* tails 50 mV clear of VDSAT at slow_cold.
 XMC3A ta ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC3B tb ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC3C tc ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -401,9 +401,81 @@ Amplitude at ss with low R and C, hot and at low supply
 -------------------------------------------------------
 
 At the crossing ss with low R and C, 85 C and 1.62 V (make crossings, extracted core), the whole circuit
-oscillates at 0.997 MHz with code 7 but Q settles at 60.0 mVpp, and its envelope still moves 0.17 percent
-over the last ten cycles. The other three crossings lock at 83.1 to 102.7 mVpp.
+oscillated at 0.997 MHz with code 7 but Q settled at 60.0 mVpp, with vctl at 1.06 V, inside its
+window. The other three crossings locked at 83.1 to 102.7 mVpp.
 
-Cause: not yet found. vctl stays below its ceiling (1.57 V), so the loop is not simply out of range.
+Cause: peak_det's reference pair left saturation. The pre-gain drop is ib_det times the 48-unit load,
+and the constant-gm bias makes that product largest where mobility and R are both low. At this corner
+the drains sat 1.04 V below vdd on average, so MR1, which carries the 50 mV reference all the time,
+kept only 72 mV of VDS (dr1 at 0.357 V, tr1 at 0.285 V). Its gain fell to 8.2 against 11.7 for the Q
+pair, so the replica hold read a reference about a third low and the loop locked Q to it. At tt both
+paths give 11.6. The release pairs were off as well (ta at 4 mV), which does not set the lock point
+but leaves no fast release at that corner. The figures come from a copy of the osc bench that saves
+the detector's nodes, run at this crossing and at tt with the code held.
 
-Fix: none yet. The crossing is listed in the pending list.
+Attempts, each judged on osc and vref_step at tt, slow_cold and fast_hot and on the crossing:
+
+#. Loads of 40 units instead of 48. MR1 keeps 170 mV of VDS and the release tails come alive (ta at
+   63 mV). The crossing locks at 91.4 mVpp (start-up 35.5 us, THD of I 0.42 percent). Q is 99.2, 99.6
+   and 100.7 mVpp at tt, slow_cold and fast_hot, the lag 88.87, 88.70 and 88.81 degrees, start-up 43.0,
+   9.0 and 27.7 us, and the vref_step overshoot 10.0, 10.8 and 22.1 percent. Kept.
+#. The same with peak_det's bias mirror at a quarter of its density (XMB0, the pre-gain tails, XMB1,
+   the release tails and XMC13 four times wider in the same fingers), for the release tails' headroom.
+   Q is 100.1, 100.5 and 101.2 mVpp at the three corners, start-up 41.0, 13.1 and 27.8 us, and the
+   vref_step overshoot 9.5, 12.5 and 21.6 percent, but the crossing falls back to 78.5 mVpp. At the
+   lower density the L=4 and L=8 copies no longer keep their ratio, and the pre-gain tails rise from
+   2.25 to 2.49 uA (XMC13 from 0.20 to 0.25 uA) at slow_cold, which gives back most of the drop that the
+   shorter loads saved. Dropped.
+
+The rest of the shortfall at the crossing is a common-mode error rather than gain. The reference pair
+sits 25 mV higher than the Q pair, because vref_amp drives one of its gates, so its tails see more VDS
+and carry about 2 percent more current. The reference path's drains therefore sit about 16 mV lower
+than the Q path's (0.732 V against 0.749 V on average), which is worth about 3 mV of Q peak.
+
+Headroom at slow_cold in peak_det and q_servo
+---------------------------------------------
+
+make headroom (schematic core, slow_cold, code 1, last 3 us of 150) left these devices under
+VDSAT + 50 mV.
+
+=====================  ========  ==========  ============================================
+device                 margin    after fix   what was done
+=====================  ========  ==========  ============================================
+peak_det XMC3A to D    1 to 7    71 to 76    shorter pre-gain loads (above) and W=8 release pairs
+peak_det XMC13         -38       -34         classed as the release threshold
+peak_det XMC6          -17       -14         classed as the release threshold
+q_servo M1             48        90          cascodes M1C and M2C W=16 instead of W=4
+bias_cgm M2            26        26          not changed here
+bias_cgm M1            42        42          not changed here
+=====================  ========  ==========  ============================================
+
+Margins are VDS - VDSAT in mV at the worst point of the window.
+
+XMC6 and XMC13 sink the replica side's current and the threshold from rel. At lock the holds sit at
+the replica level, the sinks outweigh XMC5, and they pull rel down until they leave saturation, which
+is how the release stays off. The node rests near 0.12 V and XMC7 carries well under 1 nA. The
+headroom bench now classes the two as the release threshold, as it does agc_error's dead-zone threshold
+XMF7 and XMF13.
+
+In q_servo the sense pair's source follows Q at its positive peak, while the cascode holds M1's drain
+one cascode VGS below vmid. The wider cascodes sit deeper in weak inversion, so that VGS is about
+40 mV lower.
+
+The release tails sit one release-pair VGS below the holds. The shorter loads lifted the holds by about
+46 mV at slow_cold, which gave 48 to 54 mV. Attempts:
+
+#. Loads of 40 units alone: 47.7 to 53.5 mV, so XMC3A still missed by 2.3 mV.
+#. The bias mirror at a quarter of its density (second attempt above): 81.6 to 87.3 mV, with only
+   bias_cgm's M1 and M2 left short, but dropped for the crossing.
+#. Release pairs XMC1A to XMC2B at W=8 instead of W=4, which lowers their VGS in weak inversion:
+   70.7 to 76.5 mV. Q is 99.2, 99.6 and 100.6 mVpp at tt, slow_cold and fast_hot, the lag 88.87, 88.70
+   and 88.81 degrees, start-up 43.0, 9.0 and 28.6 us, THD at most 0.19 percent, and the vref_step
+   overshoot 10.0, 11.0 and 22.1 percent, against 101.3, 102.0 and 100.7 mVpp and 9.2, 16.3 and 22.6
+   percent before both changes. The crossing locks at 91.3 mVpp. Kept.
+
+bias_cgm is not changed here. The cascodes M1C and M2C have their gates on ng, so the VDS of M1 and
+of M2 is each one's own VGS less its cascode's VGS, and the margin is about a regular-Vt threshold less
+a low-Vt cascode VGS. A fix needs that cascode VGS about 50 mV lower at slow_cold, either with M1C and
+M2C widened together (their ratio keeps M1 and M2 at the same VDS) or with the cascode gates taken from
+their own bias about 50 mV below ng. The bias_vdd and bias_temp block benches then need to be run
+again, because the cascodes set the supply rejection.
