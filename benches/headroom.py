@@ -26,6 +26,7 @@ ROLES = {
     "agc_error": [(r"xmi[67]", "series stack"), (r"xmf(7|13)", "dead-zone threshold")],
     "agc_ref": [(r"xmr[34]", "series stack")],
     "agc_reset": [(r"xm[np]|xi[12][np]", "switch"), (r"xmt[pns]", "reset timer")],
+    "peak_det": [(r"xmc(6|13)", "release threshold")],
 }
 
 

@@ -30,18 +30,20 @@ XMB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.1
 XMQ1 dq1 in tq1 vss sky130_fd_pr__nfet_01v8_lvt W=13 L=2 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 XMQ2 dq2 vmid tq2 vss sky130_fd_pr__nfet_01v8_lvt W=13 L=2 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 XRQD tq1 tq2 vss sky130_fd_pr__res_high_po W=1.41 L=22
+* loads of 40 units each
+* The drop follows ib_det times R, which the constant-gm bias makes largest at ss, 85 C and low R.
+* With 48 units MR1 kept only 72 mV of VDS there at 1.62 V, the reference compressed by a third
+* and Q locked at 60 mVpp.
 XRLQ11 vdd lq11 vss peak_det_r8
 XRLQ12 lq11 lq12 vss peak_det_r8
 XRLQ13 lq12 lq13 vss peak_det_r8
 XRLQ14 lq13 lq14 vss peak_det_r8
-XRLQ15 lq14 lq15 vss peak_det_r8
-XRLQ16 lq15 dq1 vss peak_det_r8
+XRLQ15 lq14 dq1 vss peak_det_r8
 XRLQ21 vdd lq21 vss peak_det_r8
 XRLQ22 lq21 lq22 vss peak_det_r8
 XRLQ23 lq22 lq23 vss peak_det_r8
 XRLQ24 lq23 lq24 vss peak_det_r8
-XRLQ25 lq24 lq25 vss peak_det_r8
-XRLQ26 lq25 dq2 vss peak_det_r8
+XRLQ25 lq24 dq2 vss peak_det_r8
 
 * pre-gain, reference path
 XMR1 dr1 vref_amp tr1 vss sky130_fd_pr__nfet_01v8_lvt W=13 L=2 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
@@ -51,14 +53,12 @@ XRLR11 vdd lr11 vss peak_det_r8
 XRLR12 lr11 lr12 vss peak_det_r8
 XRLR13 lr12 lr13 vss peak_det_r8
 XRLR14 lr13 lr14 vss peak_det_r8
-XRLR15 lr14 lr15 vss peak_det_r8
-XRLR16 lr15 dr1 vss peak_det_r8
+XRLR15 lr14 dr1 vss peak_det_r8
 XRLR21 vdd lr21 vss peak_det_r8
 XRLR22 lr21 lr22 vss peak_det_r8
 XRLR23 lr22 lr23 vss peak_det_r8
 XRLR24 lr23 lr24 vss peak_det_r8
-XRLR25 lr24 lr25 vss peak_det_r8
-XRLR26 lr25 dr2 vss peak_det_r8
+XRLR25 lr24 dr2 vss peak_det_r8
 
 * hold followers and replica
 XMH1 vdd dq2 h1 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -111,10 +111,10 @@ XCF1 vdet vss sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
 * Each hold has its own degenerated pair against the replica hold, and the two pairs sum their
 * currents into pr and into pq. Because each pair is odd about its balance, a Q offset that lifts
 * one hold and lowers the other leaves the crossing at mean(h1, h2) = h3, so the release ignores it.
-XMC1A pr h1 ta vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2A pq h3 tc vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC1B pr h2 tb vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2B pq h3 td vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC1A pr h1 ta vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMC2A pq h3 tc vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMC1B pr h2 tb vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMC2B pq h3 td vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XRCA1 ta rca1 vss peak_det_r8
 XRCA2 rca1 rca2 vss peak_det_r8
 XRCA3 rca2 rca3 vss peak_det_r8
@@ -125,6 +125,8 @@ XRCB3 rcb2 rcb3 vss peak_det_r8
 XRCB4 rcb3 td vss peak_det_r8
 
 * release tails, 1.25 uA each
+* The pairs above are W=8 rather than W=4, which lowers their VGS by about 20 mV and keeps these
+* tails 50 mV clear of VDSAT at slow_cold.
 XMC3A ta ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC3B tb ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC3C tc ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
