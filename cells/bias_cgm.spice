@@ -5,11 +5,13 @@
 * L is 1.3 times the table value to make up for the body effect on M2
 XM1 m1d ng vss vss sky130_fd_pr__nfet_01v8 W=1 L=5.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * diode cascode, the same density as M2C so M1 and M2 sit at about the same VDS
-XM1C ng ng m1d vss sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* W=32 puts it deep in weak inversion, so its VGS sits about 40 mV below M1's and M1 keeps
+* VDSAT + 50 mV at slow_cold, where W=8 left 42 mV.
+XM1C ng ng m1d vss sky130_fd_pr__nfet_01v8_lvt W=32 L=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * eight diode fingers at twice the current
 XM2 m2d ng nr vss sky130_fd_pr__nfet_01v8 W=8 L=5.2 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 * cascode on ng holds the VDS of M2 while vdd moves, which left alone gave a third of the 4.3%
-XM2C pg ng m2d vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM2C pg ng m2d vss sky130_fd_pr__nfet_01v8_lvt W=64 L=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 
 * R_B, four shared units in series
 XR1 nr r1 vss sky130_fd_pr__res_high_po W=1.41 L=22

@@ -532,3 +532,21 @@ a low-Vt cascode VGS. A fix needs that cascode VGS about 50 mV lower at slow_col
 M2C widened together (their ratio keeps M1 and M2 at the same VDS) or with the cascode gates taken from
 their own bias about 50 mV below ng. The bias_vdd and bias_temp block benches then need to be run
 again, because the cascodes set the supply rejection.
+
+bias_cgm's core devices short of headroom at slow_cold
+-------------------------------------------------------
+
+With the peak_det and q_servo fixes above, make headroom at slow_cold (schematic core, code 1) still
+left bias_cgm's M2 at 26 mV and M1 at 42 mV above VDSAT.
+
+Cause: M1 and M2 see VGS(M1) - VGS(M1C) and VGS(M2) - VGS(M2C) as their drain-source voltage, and the
+cascodes at W 8 and W 16 sat in moderate inversion, so their VGS came within 50 mV of M1's and M2's
+in strong inversion.
+
+Fix: M1C and M2C are four times wider at the same density (W 32 nf 8 and W 64 nf 16), which lowers
+their VGS by about 40 mV. make headroom at slow_cold then leaves every conducting analog device at
+least 59.9 mV above VDSAT (70.8 mV outside the core). The reference moves by +0.1, 0.0 and +0.9
+percent at tt, slow_cold and fast_hot (bias_start), and its supply span falls from 0.55 to 0.41
+percent at tt (bias_vdd block bench). At ff, 85 C its current is 5.3 percent lower at 1.62 V than at
+1.98 V.
+
