@@ -85,16 +85,6 @@ def search_frequencies(folder):
     return found
 
 
-def model_curve(run, corner, name):
-    """Model points (code or temperature against MHz) when the model bench has written them."""
-    table = run / "spec" / "model" / corner / name
-    if not table.exists():
-        return None
-    with table.open(newline="") as handle:
-        rows = list(csv.reader(handle))
-    return np.array([[float(item) for item in row[:2]] for row in rows[1:]])
-
-
 def model_table(name):
     """Rows of a committed model table in doc, after its comment line; None when it is not there."""
     table = DOC / name
@@ -124,9 +114,6 @@ def frequency_code(run, target):
         codes = sorted(points)
         axes.plot(codes, [points[code] for code in codes], "o-", color=COLORS[corner], label=corner, ms=5)
         print(f"plot: {corner} codes " + ", ".join(f"{code}: {points[code]:.4f}" for code in codes))
-        model = model_curve(run, corner, "freq_code.csv")
-        if model is not None:
-            axes.plot(model[:, 0], model[:, 1], "-", color=COLORS[corner], lw=0.8, alpha=0.7)
 
     # model lines at the search point from the committed tuning sweep
     tuning = model_table("model_tuning.csv")
