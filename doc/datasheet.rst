@@ -239,11 +239,12 @@ amplitude recovers within the time in the table.
 Amplitude and vref_amp
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The Q amplitude is about 2·(vref_amp − vmid) peak-to-peak. A +5 mV step of vref_amp moved Q by 10.8,
-10.8 and 8.8 mVpp at tt, slow_cold and fast_hot (vref_step testbench, extracted core), so any error
+The Q amplitude is about 2·(vref_amp − vmid) peak-to-peak. A +5 mV step of vref_amp moved Q by 10.9,
+10.8 and 10.7 mVpp at tt, slow_cold and fast_hot (vref_step testbench, extracted core), so any error
 in vref_amp − vmid reaches Q about twice over. Derive vref_amp from the same divider or reference as
 vmid, to avoid an offset between the two. The spread of the Q amplitude over the mismatch samples in
-the table comes mostly from the detector's own offsets, and it adds to your reference error. Only vref_amp at vmid + 50 and + 55 mV has been run.
+the table comes mostly from the detector's own offsets, and it adds to your reference error. Only
+vref_amp at vmid + 50 and + 55 mV has been run.
 
 Loads
 ~~~~~
@@ -257,25 +258,75 @@ I/Q with 0.1 pF on out_q, and 0.881 MHz and +1.29 dB with 2.5 pF (design review,
 of out_q is held near vmid by q_servo. The mean of out_i keeps gmA's offset, as the table shows, so
 couple I to the next stage in AC or sense it against its own mean.
 
-Not met and not built
----------------------
+Behavioural model
+-----------------
 
-The whole-circuit run ends SIGNOFF OPEN. These items stand open in signoff/pending:
+A Python model of the core and its amplitude loop (model/qosc.py) integrates the three node equations
+of z, x and w with each transconductor's cubic term and input lag, the loads on each node, the
+detector's holds with their attack and droop, agc_amp's PI network, vtoi's window and q_servo. Its
+parameters come from block runs at the same corner, on the extracted core and the loop blocks'
+schematics (model/characterise.py), and the code weights are the design's 1, 2 and 4 units. doc/model.rst
+gives its equations and what it leaves out. The model testbench characterises the blocks, chooses the
+code on the model at 27 °C and 1.8 V, runs the model at the corner, and runs the transistors once at
+the same code. The model rows of the table come from it.
 
-* The Python model of the core and the amplitude loop and its model testbench are not built. The
-  model rows of the table read "not run", the model's frequency agreement (a binding row) is not
-  measured, and the long spectrum, the model lines on the frequency against code plot, the continuous
-  process sweep and the phase-noise estimate do not exist yet.
-* The two planted circuit faults are not built. The layout fault is planted and caught by LVS.
-* Start-up with agc_amp's integrator charged to the supply misses 80 µs at slow_cold (preset
-  testbench). No fix has been tried yet.
-* At ss with low R and C, 85 °C and 1.62 V (a crossing outside CI, ``make crossings``, code 7), Q
-  settles at 60.0 mVpp, below the 80 mVpp limit.
-* The frequency at the held code moves −3.2 to +1.9 percent at tt over temperature and supply about
-  its value at 27 °C and 1.8 V (trim testbench at tt, code 3), against the 1.5 percent planned. The
-  frequency limit is still met at every corner.
-* At slow_cold, ``make headroom`` finds devices in peak_det, bias_cgm and q_servo with less than
-  VDSAT + 50 mV of drain-source voltage.
+Three make targets run the model outside CI, and their tables are committed in doc: the tuning sweep of
+every code at each corner from −20 to 85 °C and 1.62 to 1.98 V (doc/model_tuning.csv, the lines of the
+frequency against code plot), a spectrum over 1000 settled cycles (doc/model_spectrum.csv, the spectrum
+plot), and a continuous process sweep in which transistors, res_high_po and MIM move one at a time
+through the kit's continuous corner parameters, each point trimmed by the code search and held over
+temperature and supply (doc/model_process.csv).
 
-The I over Q stretch limit is missed at tt and fast_hot, and gates nothing. The Q amplitude at the held
-code over temperature and supply has no settled figure, because the trim testbench stops at 60 µs.
+.. figure:: plots/model_process.png
+   :width: 80%
+
+   Untrimmed frequency (code 3 at 27 °C and 1.8 V) and the trimmed window over −20 to 85 °C and 1.62 to
+   1.98 V against each process factor, from the model (make model-process). Drawn by
+   doc/plot_curves.py.
+
+Phase noise
+-----------
+
+ngspice has no periodic noise analysis, so the phase noise is an estimate. It is computed from .noise
+of the extracted core's transconductors and R1 at the three core nodes with the linear time-variant
+method of Hajimiri and Lee, and is not a measured or simulated spectrum. doc/phase_noise.rst gives the
+method and doc/phase_noise.csv the figures (make phase-noise). In the 1/f² region the estimate at tt is
+−53.0 dBc/Hz at 1 kHz and −73.0 dBc/Hz at 10 kHz from the carrier, and the corners lie within 1.5 dB of
+it. The transconductors set it, and R1 adds under 1 percent. The 1/f³ region is not computed.
+
+Verification
+------------
+
+Two sign-off configurations judge the IP, and only a run whose last line reads SIGNOFF PASS is signed
+off. ``signoff run signoff/qosc_core.toml`` judges the drawn core (DRC, LVS, extraction and the core's
+own lag). ``signoff run signoff/pohquadtone.toml`` runs every testbench of the table at the three corners,
+with eight mismatch samples where the rows ask for them, on the core's extraction. Three faults are
+planted in copies of the project and must be caught:
+
+==============================================  ==================================  ======================
+Fault                                           Planted in                          Caught by
+==============================================  ==================================  ======================
+one input unit of gmA drained into the M2 side  layout/qosc_core.py                 LVS (qosc_core)
+the second unit of bit 1 shorted in both arrays cells/cap_array.spice and layout    model_freq
+bias_cgm's start-up device gated from okb       cells/bias_cgm.spice                bias_current
+==============================================  ==================================  ======================
+
+Open items
+----------
+
+The whole-circuit run ends SIGNOFF OPEN, and one item stands in signoff/pending. The frequency at the
+held code moves −3.27 to +2.03 percent at tt over −20 to 85 °C and 1.62 to 1.98 V about its search run
+at 27 °C and 1.8 V, against the 1.5 percent of the frequency plan (row held_drift). The frequency limit
+itself is met at every corner, from 0.954 to 1.045 MHz. Most of the rest lies in the supply share of
+ag_gm's uncascoded tails, and cascoded tails that halved it in a copy of the cell need the drawn core
+redrawn.
+
+These points are open but gate nothing:
+
+* The I over Q ratio misses its stretch limit of ±0.5 dB at tt and fast_hot.
+* The Q amplitude at the held code over temperature and supply has no settled figure, because the trim
+  testbench stops at 60 µs.
+* The phase noise is an estimate, and its 1/f³ region is not computed.
+* Recovery after a code step is 5.0, 6.3 and 11.0 µs at tt, slow_cold and fast_hot (code_step
+  testbench), against 4.0, 4.9 and 5.8 µs in the run before the integrator reset, the shorter pre-gain
+  loads and the wider bias cascodes went in. Which of them slows it is not traced. The limit is 80 µs.

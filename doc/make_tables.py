@@ -51,6 +51,7 @@ class Line:
     figure: str
     unit: str
     digits: int
+    over: str = ""
 
 
 # One line a figure. Lines whose bench has not run print "not run".
@@ -77,9 +78,15 @@ LINES = (
     Line("agc_amp phase margin", "opamp_loop.pm_deg", "°", 1),
     Line("Bias start-up after the supply ramp", "bias_start.t_start_us", "µs", 2),
     Line("Bias reference current", "bias_start.iref_ua", "µA", 2),
+    Line("Held-code drift about the 27 °C, 1.8 V search run", "trim.drift_pct", "%", 2),
+    Line("Q amplitude at ss, low R and C, 85 °C, 1.62 V", "crossing.amp_q_mvpp", "mVpp", 1,
+         "the crossing, built from the tt header"),
+    Line("Smallest VDS − VDSAT outside the drawn core", "headroom.worst_margin_blocks_mv", "mV", 1),
     Line("Model frequency less transistor frequency", "model.freq_err_pct", "%", 2),
     Line("Model lag of Q behind I", "model.phase_deg", "°", 2),
+    Line("Model frequency", "model.freq_mhz", "MHz", 3),
     Line("Model THD of I", "model.thd_i_pct", "%", 3),
+    Line("Model THD of Q", "model.thd_q_pct", "%", 3),
     Line("Model Q amplitude", "model.amp_q_mvpp", "mVpp", 1),
 )
 
@@ -316,8 +323,8 @@ def cells(entry, configuration=None):
                 "model" if bench == "model" else ""]
     low, high = min(entry.values.values()), max(entry.values.values())
     typical = entry.typical()
-    return [line.label, number(low, line.digits), "—" if typical is None else number(typical, line.digits),
-            number(high, line.digits), line.unit, entry.limit, entry.coverage(), f"{bench} ({configuration})",
+    return [line.label, number(low, line.digits), "—" if typical is None or line.over else number(typical, line.digits),
+            number(high, line.digits), line.unit, entry.limit, line.over or entry.coverage(), f"{bench} ({configuration})",
             ", ".join(entry.netlists)]
 
 

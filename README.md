@@ -69,8 +69,8 @@ it also moves the I/Q ratio, so out_q must see no more than the 0.1 pF that ever
 The table below is written by doc/make_tables.py from one whole run of `signoff run
 signoff/pohquadtone.toml` and one of `signoff run signoff/qosc_core.toml` (`make datasheet`). In the
 Netlist column, "extracted core" means qosc_core simulated from its C-only extraction (Magic) with the
-other blocks as schematics and estimated wire loads between blocks, and "schematic" a bench without
-qosc_core. None comes from the model, which is not built yet. The osc bench searches each corner's code
+other blocks as schematics and estimated wire loads between blocks, "schematic" a bench without
+qosc_core, and "model" the Python model of the core and the amplitude loop. The osc bench searches each corner's code
 at 27 °C and 1.8 V, then runs 160 µs from a 1 µs supply ramp at the corner's supply and temperature;
 figures are taken on the last 20 settled cycles. Corners: tt (1.8 V, 27 °C), slow_cold (ss, high R and
 C, 1.62 V, −20 °C) and fast_hot (ff, low R and C, 1.98 V, 85 °C). Min and Max cover the corners and,
@@ -82,40 +82,49 @@ doc/datasheet.rst gives the curves and how to use the IP.
 |---|---|---|---|---|---|---|---|---|
 | Oscillating and amplitude-locked (1 when running) | 1 | 1 | 1 |  | ≥ 1 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
 | Code chosen at 27 °C and 1.8 V | 0 | 3 | 7 |  |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| Frequency at the corner's supply and temperature | 0.973 | 0.988 | 1.015 | MHz |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| Frequency at the held code, −20 to 85 °C, 1.62 to 1.98 V | 0.954 | — | 1.043 | MHz | 0.92 to 1.08 | tt, slow_cold, fast_hot at 4 supply and temperature points | trim (pohquadtone) | extracted core |
-| Frequency before trim, code 3 at 27 °C and 1.8 V | 0.781 | 0.986 | 1.297 | MHz |  | tt, slow_cold, fast_hot at 4 supply and temperature points | trim (pohquadtone) | extracted core |
-| Lag of Q behind I | 88.58 | 88.86 | 88.87 | ° | 87 to 93 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| Frequency at the corner's supply and temperature | 0.973 | 0.988 | 1.019 | MHz |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| Frequency at the held code, −20 to 85 °C, 1.62 to 1.98 V | 0.954 | — | 1.045 | MHz | 0.92 to 1.08 | tt, slow_cold, fast_hot at 4 supply and temperature points | trim (pohquadtone) | extracted core |
+| Frequency before trim, code 3 at 27 °C and 1.8 V | 0.782 | 0.987 | 1.298 | MHz |  | tt, slow_cold, fast_hot at 4 supply and temperature points | trim (pohquadtone) | extracted core |
+| Lag of Q behind I | 88.60 | 88.87 | 88.87 | ° | 87 to 93 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
 | Lag of x behind w, drawn core alone | 88.90 | 89.02 | 89.02 | ° | 87 to 93 | tt, slow_cold, fast_hot | core (qosc_core) | extracted core |
-| THD of I | 0.080 | 0.101 | 0.493 | % | ≤ 1; stretch ≤ 0.3 at tt | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| THD of Q | 0.071 | 0.097 | 0.465 | % | ≤ 1; stretch ≤ 0.3 at tt | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| Q amplitude | 96.1 | 101.3 | 106.2 | mVpp | 80 to 120 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| I amplitude | 85.8 | 95.3 | 106.3 | mVpp |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| I over Q | −0.99 | −0.53 | 0.10 | dB | stretch −0.5 to 0.5 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| Mean of out_q less vmid | −2.5 | −0.2 | 2.3 | mV |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| Mean of out_i less vmid | −27.7 | 0.4 | 9.2 | mV |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| Start-up from the supply ramp | 8.9 | 40.0 | 56.5 | µs | ≤ 80 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| Start-up with the integrator charged to the supply | 51.4 | 67.8 | 80.9 | µs | ≤ 80 | tt, slow_cold, fast_hot | preset (pohquadtone) | extracted core |
-| Supply current | 167.2 | 267.6 | 482.1 | µA | ≤ 300 at tt | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| Envelope overshoot after a +5 mV step of vref_amp | 9.2 | 9.2 | 22.6 | % | ≤ 25 | tt, slow_cold, fast_hot | vref_step (pohquadtone) | extracted core |
-| Recovery after fsel steps from 3 to 4 | 4.0 | 4.0 | 5.8 | µs | ≤ 80 | tt, slow_cold, fast_hot | code_step (pohquadtone) | extracted core |
-| agc_amp phase margin | 88.4 | 88.4 | 88.5 | ° | ≥ 60 | tt, slow_cold, fast_hot | opamp_loop (pohquadtone) | schematic |
-| Bias start-up after the supply ramp | 1.24 | 1.28 | 1.31 | µs | ≤ 10 | tt, slow_cold, fast_hot | bias_start (pohquadtone) | schematic |
-| Bias reference current | 7.03 | 10.18 | 16.55 | µA | ≥ 2 | tt, slow_cold, fast_hot | bias_start (pohquadtone) | schematic |
-| Model frequency less transistor frequency | not run | not run | not run | % | −3 to 3 |  | model (pohquadtone) | model |
-| Model lag of Q behind I | not run | not run | not run | ° |  |  | model (pohquadtone) | model |
-| Model THD of I | not run | not run | not run | % |  |  | model (pohquadtone) | model |
-| Model Q amplitude | not run | not run | not run | mVpp |  |  | model (pohquadtone) | model |
+| THD of I | 0.087 | 0.106 | 0.485 | % | ≤ 1; stretch ≤ 0.3 at tt | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| THD of Q | 0.039 | 0.101 | 0.478 | % | ≤ 1; stretch ≤ 0.3 at tt | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| Q amplitude | 95.1 | 99.2 | 104.3 | mVpp | 80 to 120 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| I amplitude | 86.1 | 93.2 | 104.1 | mVpp |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| I over Q | −1.01 | −0.53 | 0.10 | dB | stretch −0.5 to 0.5 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| Mean of out_q less vmid | −2.9 | −0.3 | 4.4 | mV |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| Mean of out_i less vmid | −29.7 | 0.4 | 11.8 | mV |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| Start-up from the supply ramp | 15.2 | 43.0 | 57.4 | µs | ≤ 80 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| Start-up with the integrator charged to the supply | 30.9 | 43.0 | 43.0 | µs | ≤ 80 | tt, slow_cold, fast_hot | preset (pohquadtone) | extracted core |
+| Supply current | 167.4 | 268.2 | 487.4 | µA | ≤ 300 at tt | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
+| Envelope overshoot after a +5 mV step of vref_amp | 10.0 | 10.0 | 22.7 | % | ≤ 25 | tt, slow_cold, fast_hot | vref_step (pohquadtone) | extracted core |
+| Recovery after fsel steps from 3 to 4 | 5.0 | 5.0 | 11.0 | µs | ≤ 80 | tt, slow_cold, fast_hot | code_step (pohquadtone) | extracted core |
+| agc_amp phase margin | 88.3 | 88.3 | 88.5 | ° | ≥ 60 | tt, slow_cold, fast_hot | opamp_loop (pohquadtone) | schematic |
+| Bias start-up after the supply ramp | 1.20 | 1.23 | 1.35 | µs | ≤ 10 | tt, slow_cold, fast_hot | bias_start (pohquadtone) | schematic |
+| Bias reference current | 7.03 | 10.19 | 16.70 | µA | ≥ 2 | tt, slow_cold, fast_hot | bias_start (pohquadtone) | schematic |
+| Held-code drift about the 27 °C, 1.8 V search run | −3.27 | — | 2.03 | % | −1.5 to 1.5 at tt | tt, slow_cold, fast_hot at 4 supply and temperature points | trim (pohquadtone) | extracted core |
+| Q amplitude at ss, low R and C, 85 °C, 1.62 V | 90.6 | — | 90.6 | mVpp | 80 to 120 at tt | the crossing, built from the tt header | crossing (pohquadtone) | extracted core |
+| Smallest VDS − VDSAT outside the drawn core | 71.9 | — | 71.9 | mV | ≥ 50 at slow_cold | slow_cold | headroom (pohquadtone) | extracted core |
+| Model frequency less transistor frequency | 0.12 | 0.19 | 0.19 | % | −3 to 3 | tt, slow_cold, fast_hot | model (pohquadtone) | model |
+| Model lag of Q behind I | 89.14 | 89.40 | 89.51 | ° |  | tt, slow_cold, fast_hot | model (pohquadtone) | model |
+| Model frequency | 0.990 | 0.990 | 1.015 | MHz |  | tt, slow_cold, fast_hot | model (pohquadtone) | model |
+| Model THD of I | 0.101 | 0.169 | 0.236 | % |  | tt, slow_cold, fast_hot | model (pohquadtone) | model |
+| Model THD of Q | 0.054 | 0.082 | 0.132 | % |  | tt, slow_cold, fast_hot | model (pohquadtone) | model |
+| Model Q amplitude | 99.7 | 99.7 | 101.5 | mVpp |  | tt, slow_cold, fast_hot | model (pohquadtone) | model |
 <!-- characteristics end -->
 
 The drawn core passes its own sign-off, `signoff run signoff/qosc_core.toml`: zero DRC errors in
 KLayout's deck and in Magic's full rules, an LVS match and 83,606 µm². Its planted fault (one input
 unit of gmA wired to the wrong side) is caught by LVS.
 
-The I over Q ratio misses its stretch row at tt and fast_hot, which gates nothing. The verdict of the
-whole-circuit run is SIGNOFF OPEN, because the model's frequency row, the start-up with the integrator
-charged at slow_cold and the parts that are not built yet (the model and the circuit faults) stand in
-signoff/pending, with the open design points.
+The whole-circuit run ends SIGNOFF OPEN: every row is met except held_drift, the project's own row for
+the frequency plan's drift budget of 1.5 percent at the held code, which stands in signoff/pending with
+its figure. The specification's freq row, which that drift serves, is met at every corner. Both planted
+circuit faults are caught: a shorted unit in bit 1 of the capacitor arrays fails model_freq, and
+bias_cgm's start-up device gated from okb fails bias_current. The I over Q ratio misses its stretch row
+at tt and fast_hot, which gates nothing. signoff labels every row of this configuration "on the
+schematic", although qosc_core is simulated from its extraction; the Netlist column above is taken
+from the cells each bench simulated.
 
 ![I and Q at tt](doc/plots/iq_tt.png)
 
