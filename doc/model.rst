@@ -5,7 +5,7 @@ The model in model/qosc.py is a set of thirteen ordinary differential equations 
 its amplitude loop. Every coefficient comes from block testbenches of the extracted qosc_core and the
 schematics of the loop blocks at one temperature, supply and process point (model/characterise.py), so
 you run the model only after characterising it at the condition you want. At tt, code 3, 27 °C and
-1.8 V it runs at 0.989 MHz against 0.988 MHz on transistors. One model run of 150 µs takes about 8 s of
+1.8 V it runs at 0.990 MHz against 0.988 MHz on transistors (model bench of the whole sign-off run). One model run of 150 µs takes about 8 s of
 one core, against minutes for the whole circuit, which is what makes the sweeps below affordable.
 
 Equations
@@ -133,22 +133,20 @@ column is the code search of the whole sign-off run (30 µs runs) at the same co
 corner     code  model, 27 °C, 1.8 V    transistors         model, −20 to 85 °C,     codes 0 and 7,
                                                             1.62 to 1.98 V           27 °C, 1.8 V
 =========  ====  =====================  ==================  =======================  =================
-tt         3     0.989 MHz              0.986 MHz           0.953 to 1.008 MHz       1.294, 0.752 MHz
-slow_cold  0     1.028 MHz              1.025 MHz           0.991 to 1.047 MHz       1.028, 0.582 MHz
-fast_hot   7     0.995 MHz              0.994 MHz           0.960 to 1.012 MHz       1.695, 0.995 MHz
+tt         3     0.990 MHz              0.987 MHz           0.953 to 1.010 MHz       1.296, 0.753 MHz
+slow_cold  0     1.029 MHz              1.026 MHz           0.990 to 1.050 MHz       1.029, 0.582 MHz
+fast_hot   7     0.996 MHz              0.995 MHz           0.960 to 1.015 MHz       1.697, 0.996 MHz
 =========  ====  =====================  ==================  =======================  =================
 
-Over the three corners the held code stays within 0.953 and 1.047 MHz, against 0.954 and 1.043 MHz
+Over the three corners the held code stays within 0.953 and 1.050 MHz, against 0.954 and 1.045 MHz
 from the transistor trim bench at its four supply and temperature points, and inside the 0.92 to
-1.08 MHz limit. At every corner and code except codes 5 to 7 at slow_cold, the lowest of the nine
+1.08 MHz limit. At every corner and code except codes 6 and 7 at slow_cold, the lowest of the nine
 frequencies lies at −20 °C, 1.62 V and the highest at 85 °C, 1.98 V. The process sweep relies on this.
 
 Note that 100 µs is short of the model's lock at most points. The envelope still moves by more than
-1 percent over the last ten cycles at 161 of the 216 points (running is 0), so the amp_q_mvpp column
+1 percent over the last ten cycles at 152 of the 216 points (running is 0), so the amp_q_mvpp column
 is not a settled amplitude. At slow_cold, −20 °C and 1.62 V, codes 6 and 7 give fewer than ten cycles
-in 100 µs and have no frequency (nan). They start late rather than not at all: rerun for 300 µs from the
-same characterisation, they lock at 0.611 and 0.574 MHz after about 145 µs. The search never chooses
-them there.
+in 100 µs and have no frequency (nan). The search never chooses them there.
 
 Long spectrum
 ~~~~~~~~~~~~~
@@ -160,26 +158,26 @@ harmonics near −80 dBc, and then Hann-windowed and transformed (pohquadtone.me
 Harmonics are read as the power of their window lobe against the fundamental's. The largest spur is the
 highest bin up to 10 MHz that lies more than three bins from DC and from every harmonic.
 
-In the run of doc/model_spectrum.csv the 1000 cycles run from 289 to 1300 µs at 0.98933 MHz, with Q
-at 101.9 mVpp and its envelope moving 0.010 percent over the window. The transistor column is the last
+In the run of doc/model_spectrum.csv the 1000 cycles run from 290 to 1300 µs at 0.99022 MHz, with Q
+at 99.7 mVpp and its envelope moving 0.013 percent over the window. The transistor column is the last
 20 cycles of the osc bench at tt in the whole sign-off run of the characteristics table.
 
 =========  ==============  ==============  ====================  ====================
 harmonic   I, model (dBc)  Q, model (dBc)  I, transistors (dBc)  Q, transistors (dBc)
 =========  ==============  ==============  ====================  ====================
-2          −63.5           −63.3           −66.5                 −60.8
-3          −55.5           −66.0           −61.0                 −69.0
-4          −122.2          −122.2          −114.8                −103.1
-5          −78.1           −105.9          −90.9                 −107.3
-7          −97.1           −131.9          −111.8                −130.8
-THD        0.18 %          0.084 %         0.101 %               0.097 %
+2          −63.7           −63.5           −64.5                 −60.4
+3          −56.2           −66.5           −61.2                 −69.1
+4          −122.1          −122.5          −112.4                −109.4
+5          −80.1           −107.8          −92.9                 −114.8
+7          −100.2          −134.0          −116.5                −144.6
+THD        0.17 %          0.082 %         0.106 %               0.102 %
 =========  ==============  ==============  ====================  ====================
 
-The model puts the third harmonic of I 5.5 dB above the transistors, so its THD of I is nearly twice
-theirs. Q agrees within 3 dB at the second and third harmonics. Harmonics 6, 8 and 10 lie below −130 dBc. The
-largest spur, at −114 dBc on both outputs, sits 6 kHz above the carrier on the skirt of the
-fundamental. Away from that skirt, the bins between the harmonics lie near −140 dBc. The model has no noise, so this floor is the
-numerical one of the integration and not a property of the circuit.
+The model puts the third harmonic of I 5 dB above the transistors, so its THD of I is about 1.6 times
+theirs. Q agrees within 4 dB at the second and third harmonics. Harmonics 6, 8 and 10 lie below
+−130 dBc. The largest spur, at −111 dBc on both outputs, sits 4 kHz above the carrier on the skirt of
+the fundamental. Away from that skirt, the bins between the harmonics lie near −140 dBc. The model has
+no noise, so this floor is the numerical one of the integration and not a property of the circuit.
 
 .. figure:: plots/spectrum.png
    :width: 80%
@@ -213,15 +211,15 @@ the typical amplitude loop.
 axis     factor  code  code 3, 27 °C,      chosen code, 27 °C,  −20 °C, 1.62 V       85 °C, 1.98 V
                        1.8 V (MHz)         1.8 V (MHz)          (MHz)                (MHz)
 =======  ======  ====  ==================  ===================  ===================  =====================
-typical  0       3     0.989               0.989                0.955                1.008
-fet      −1      3     1.017               1.017                0.987                1.032
-fet      −0.5    3     1.003               1.003                0.971                1.020
-fet      +0.5    3     0.975               0.975                0.938                0.996
-fet      +1      2     0.960               1.043                1.000                1.067
-res      −1      5     1.196               1.034                1.004                1.030
-res      +1      1     0.814               0.981                0.935                1.020
-cap      −1      4     1.103               1.024                0.988                1.044
-cap      +1      2     0.891               0.968                0.935                0.987
+typical  0       3     0.990               0.990                0.955                1.010
+fet      −1      3     1.019               1.019                0.988                1.036
+fet      −0.5    3     1.005               1.005                0.971                1.023
+fet      +0.5    3     0.975               0.975                0.938                0.997
+fet      +1      2     0.959               1.042                0.999                1.068
+res      −1      5     1.199               1.036                1.005                1.031
+res      +1      1     0.815               0.973                0.936                1.021
+cap      −1      4     1.104               1.025                0.989                1.046
+cap      +1      2     0.892               0.969                0.935                0.989
 =======  ======  ====  ==================  ===================  ===================  =====================
 
 .. figure:: plots/model_process.png
@@ -231,16 +229,15 @@ cap      +1      2     0.891               0.968                0.935           
    each corner factor with the other two typical. The dotted lines are the 0.92 and 1.08 MHz limit.
    From doc/model_process.csv, drawn by doc/plot_curves.py.
 
-R moves the untrimmed frequency most, from 1.196 MHz at res −1 to 0.814 MHz at res +1, because gmA
+R moves the untrimmed frequency most, from 1.199 MHz at res −1 to 0.815 MHz at res +1, because gmA
 and gmB follow 1/R through the constant-gm reference. The transistors move it least, and in the
-direction you may not expect: ss runs faster (1.017 MHz) than ff (0.960 MHz). The cause has not been
+direction you may not expect: ss runs faster (1.019 MHz) than ff (0.959 MHz). The cause has not been
 traced. A part of it is the polysilicon width in the fet files, which at ss widens res_high_po by
-about 0.01 µm and lowers it by about 0.8 percent. After trimming, every
-point stays within 0.935 and 1.067 MHz. The low end is set by high R or high C at −20 °C and 1.62 V,
-the high end by ff at 85 °C and 1.98 V, where the trim step (8.7 percent between codes 2 and 3) leaves
-the search point at 1.043 MHz. The held window, taken against the frequency at the search point,
-widens from 5.4 percent at typical to 8.7 percent at res +1, so R also sets the model's drift over
-supply and temperature.
+about 0.01 µm and lowers it by about 0.8 percent. After trimming, every point stays within 0.935 and
+1.068 MHz. The low end is set by high R or high C at −20 °C and 1.62 V, the high end by ff at 85 °C and
+1.98 V, where the trim step (8.7 percent between codes 2 and 3) leaves the search point at 1.042 MHz.
+The held window, taken against the frequency at the search point, widens from 5.6 percent at typical
+to 8.8 percent at res +1, so R also sets the model's drift over supply and temperature.
 
 Away from typical these figures use the typical point's amplitude loop, and the held code is judged at
 two of the four supply and temperature corners, so they are an estimate for the whole corner space.
