@@ -90,8 +90,10 @@ Runs named "whole run" are ``signoff run signoff/pohquadtone.toml`` on the extra
        held code stayed between 0.937 and 1.064 MHz over -20 to 85 C and 1.62 to 1.98 V.
      - trim.freq_mhz and trim.freq_untrimmed_mhz (corners). The crossings are development runs outside
        CI (make crossings: osc on the extracted core, opamp_loop, bias_start and ag_gm_op). Every block
-       bench passes at all four. The whole circuit locks at 83.1 to 102.7 mVpp at three of them, but at
-       ss with low R and C, 85 C and 1.62 V, Q settles at 60.0 mVpp, which is listed as pending.
+       bench passes at all four. The whole circuit locked at 83.1 to 102.7 mVpp at three of them, and at
+       ss with low R and C, 85 C and 1.62 V at 60.0 mVpp, because peak_det's reference pair left
+       saturation. With 40-unit pre-gain loads that crossing locks at 90.6 mVpp, kept as the row
+       crossing_amp_q (crossing bench, whole run). The other three were not rerun after the change.
    * - C2
      - A 2.5 pF load on out_q adds to C2 at the slow corner, where no lower code is left.
      - serious
