@@ -52,21 +52,34 @@ def _ac_run(label, excited, readings):
     return "\n".join(lines)
 
 
-def core_deck(environment, temp, vdd):
-    """Core, loads and amplitude-loop blocks at rest, with z, x and w held at vmid."""
+def _preamble(environment, title, temp, vdd):
+    """Title, kit and cells, and the supply, mid-rail and amplitude reference of every deck."""
     half = vdd / 2
-    sweep = f"-{SWEEP_MV / 1e3} {SWEEP_MV / 1e3} {SWEEP_STEP_MV / 1e3}"
-    core_readings = {"iz": "i(Vz)", "ix": "i(Vx)", "iw": "i(Vw)"}
-    return f"""* model characterisation of the core and the loop blocks
+    return f"""* model characterisation of {title}
 .include {environment.header}
 .temp {temp}
 .param vdd={vdd}
 .include {environment.netlist}
 
-* supply, mid-rail, reference and code 0
 Vdd vdd 0 {vdd}
 Vmid vmid 0 {half}
-Vref vref_amp 0 {half + 0.05}
+Vref vref_amp 0 {half + 0.05}"""
+
+
+def _bias_with_loads():
+    """bias_cgm with copies of the core's bias diodes on ib_a and ib_b."""
+    return "\n".join(["Xbias ib_a ib_b ib_lo ib_det ib_amp ib_servo bias_ok vdd 0 bias_cgm",
+                      _nfet("XLAA", "ib_a", "ib_a", "0"), _nfet("XLAB", "ib_b", "ib_b", "0")])
+
+
+def core_deck(environment, temp, vdd):
+    """Core, loads and amplitude-loop blocks at rest, with z, x and w held at vmid."""
+    half = vdd / 2
+    sweep = f"-{SWEEP_MV / 1e3} {SWEEP_MV / 1e3} {SWEEP_STEP_MV / 1e3}"
+    core_readings = {"iz": "i(Vz)", "ix": "i(Vx)", "iw": "i(Vw)"}
+    return f"""{_preamble(environment, "the core and the loop blocks", temp, vdd)}
+
+* code 0
 {_fsel(0, vdd)}
 
 * bias reference into the core's diodes through meters
@@ -128,18 +141,8 @@ op
 def loop_deck(environment, temp, vdd):
     """vtoi, agc_amp's error stage and PI network, and R1, each alone."""
     half = vdd / 2
-    return f"""* model characterisation of the amplitude-loop blocks
-.include {environment.header}
-.temp {temp}
-.param vdd={vdd}
-.include {environment.netlist}
-
-Vdd vdd 0 {vdd}
-Vmid vmid 0 {half}
-Vref vref_amp 0 {half + 0.05}
-Xbias ib_a ib_b ib_lo ib_det ib_amp ib_servo bias_ok vdd 0 bias_cgm
-{_nfet("XLAA", "ib_a", "ib_a", "0")}
-{_nfet("XLAB", "ib_b", "ib_b", "0")}
+    return f"""{_preamble(environment, "the amplitude-loop blocks", temp, vdd)}
+{_bias_with_loads()}
 
 * detector replica level, so the error stage sits at its product common mode
 Xdet vmid vref_amp vmid vdet vrep ib_det vdd 0 peak_det
@@ -199,18 +202,8 @@ def detector_deck(environment, temp, vdd):
         points += [f"{start}u", f"{amplitude / 1e3}", f"{end - 0.01}u", f"{amplitude / 1e3}"]
         start = end
     stop = start
-    return f"""* model characterisation of the detector
-.include {environment.header}
-.temp {temp}
-.param vdd={vdd}
-.include {environment.netlist}
-
-Vdd vdd 0 {vdd}
-Vmid vmid 0 {half}
-Vref vref_amp 0 {half + 0.05}
-Xbias ib_a ib_b ib_lo ib_det ib_amp ib_servo bias_ok vdd 0 bias_cgm
-{_nfet("XLDA", "ib_a", "ib_a", "0")}
-{_nfet("XLDB", "ib_b", "ib_b", "0")}
+    return f"""{_preamble(environment, "the detector", temp, vdd)}
+{_bias_with_loads()}
 
 * sine with stepped amplitude through the core's output resistance
 Bq q_drive 0 V = {half} + pwl(time, {", ".join(points)}) * sin({2 * np.pi * TEST_HZ} * time)
