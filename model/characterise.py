@@ -74,7 +74,6 @@ def _bias_with_loads():
 
 def core_deck(environment, temp, vdd):
     """Core, loads and amplitude-loop blocks at rest, with z, x and w held at vmid."""
-    half = vdd / 2
     sweep = f"-{SWEEP_MV / 1e3} {SWEEP_MV / 1e3} {SWEEP_STEP_MV / 1e3}"
     core_readings = {"iz": "i(Vz)", "ix": "i(Vx)", "iw": "i(Vw)"}
     return f"""{_preamble(environment, "the core and the loop blocks", temp, vdd)}
