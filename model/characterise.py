@@ -301,6 +301,53 @@ def _detector_levels(folder):
     return levels, -slope, waves
 
 
+def _core_parameters(values, core_folder, omega):
+    """Parameters that the core deck alone gives: the node loads, transconductors, lags and hold levels."""
+    u_w, sweep_w = sweep(core_folder, "sweep_w.txt", ["iz", "iw"])
+    u_x, sweep_x = sweep(core_folder, "sweep_x.txt", ["iz", "ix", "h1", "h2", "vdet", "vrep", "iint"])
+    u_z, sweep_z = sweep(core_folder, "sweep_z.txt", ["iz", "ix", "iw"])
+    v_servo, sweep_servo = sweep(core_folder, "sweep_servo.txt", ["iw"])
+    w_steps = nested_sweep(core_folder / "sweep_gmc.txt", 2, len(BIAS_POINTS_UA))
+
+    # node capacitances with the other two nodes held, at codes 0 and 1
+    c_z0 = -_admittance(values, "z", "iz").imag / omega
+    c_x0 = -_admittance(values, "x", "ix").imag / omega
+    c_z1 = -_admittance(values, "code1_z", "iz").imag / omega
+    c_x1 = -_admittance(values, "code1_x", "ix").imag / omega
+
+    # transconductors from the static sweeps
+    span = 0.1
+    gm_a = qosc.Transconductor(qosc.Curve.fitted(np.concatenate([u_w, -u_x]),
+                                                 np.concatenate([sweep_w["iz"], sweep_x["iz"]]), span), span)
+    gm_b = qosc.Transconductor(qosc.Curve.fitted(u_z, sweep_z["ix"], span), span)
+    gm_b2 = qosc.Transconductor(qosc.Curve.fitted(u_z, sweep_z["iw"], span), span)
+    gm_c = qosc.Transconductor(qosc.Curve.fitted(u_w, -sweep_w["iw"], span), span)
+
+    # w node: gmC with its lag and the node capacitance, g/(1 + j omega tau) + j omega C
+    y_ww = -_admittance(values, "w", "iw")
+    ratio = gm_c.gm / y_ww.real - 1.0
+    tau_c = math.sqrt(ratio) / omega if ratio > 0 else 0.0
+    c_w = (y_ww.imag + gm_c.gm * omega * tau_c / (1 + (omega * tau_c) ** 2)) / omega
+
+    # hold levels and the detector's replica at rest
+    at_rest = np.argmin(np.abs(u_x))
+    hold_shift = float(sweep_x["vdet"][at_rest] - 0.5 * (sweep_x["h1"][at_rest] + sweep_x["h2"][at_rest]))
+
+    # lags from the phase of each transfer at the test frequency; gmC against its +-5 mV steps
+    return dict(
+        c_z0=c_z0, c_z_unit=c_z1 - c_z0, c_x0=c_x0, c_x_unit=c_x1 - c_x0, c_w=c_w,
+        g_z=-_slope(u_z, sweep_z["iz"]), g_x=-_slope(u_x, sweep_x["ix"]),
+        gm_a=gm_a, gm_b=gm_b, gm_b2=gm_b2, gm_c=gm_c,
+        tau_a_w=_lag(_admittance(values, "w", "iz"), omega), tau_a_x=_lag(-_admittance(values, "x", "iz"), omega),
+        tau_b=_lag(_admittance(values, "z", "ix"), omega), tau_b2=_lag(_admittance(values, "z", "iw"), omega),
+        tau_c=tau_c, ib_c0=values["op_ib_c"],
+        gmc_bias=qosc.Curve(BIAS_POINTS_UA * 1e-6, -(w_steps[:, 1] - w_steps[:, 0]) / 0.01),
+        hold_1=qosc.Curve(u_x, sweep_x["h1"]), hold_2=qosc.Curve(u_x, sweep_x["h2"]), hold_shift=hold_shift,
+        vrep=float(sweep_x["vrep"][at_rest]),
+        servo_in=qosc.Curve(u_x, sweep_x["iint"]), servo_out=qosc.Curve(v_servo, sweep_servo["iw"]),
+        extra={"ib_a_ua": 1e6 * values["op_ib_a"], "ib_b_ua": 1e6 * values["op_ib_b"], "y_ww": y_ww})
+
+
 def characterise(header, netlist, folder, temp, vdd, label, report=print, loop_from=None):
     """Run the block characterisation at one condition and return the model's parameters.
 
@@ -316,149 +363,52 @@ def characterise(header, netlist, folder, temp, vdd, label, report=print, loop_f
                                 ("code1_x", ("ix",)), ("code1_z", ("iz",))):
         names += [f"{run_label}_{reading}_{part}" for reading in readings for part in ("re", "im")]
     values = echoed(output, names)
+    if values["op_bias_ok"] < 0.5 * vdd:
+        raise CharacterisationError(f"bias_ok is low ({values['op_bias_ok']:.3f} V) in the core characterisation")
+    core = _core_parameters(values, core_folder, omega)
 
+    # reuse another point's loop and detector
     if loop_from is not None:
-        return _core_only(values, core_folder, loop_from, temp, vdd, omega)
+        core["extra"].update(detector_mv=loop_from.extra.get("detector_mv"), loop_reused=True)
+        return qosc.Parameters(
+            vdd=vdd, temp=temp, r1=loop_from.r1, droop_v_per_s=loop_from.droop_v_per_s, n_ut=loop_from.n_ut,
+            error_s=loop_from.error_s, error_m=loop_from.error_m, r_z=loop_from.r_z, c_i=loop_from.c_i,
+            c_r=loop_from.c_r, vtoi=loop_from.vtoi, c_servo=loop_from.c_servo, **core)
 
     report(f"model: characterising vtoi, agc_amp's error stage and PI network, and R1 ({label})")
     loop_folder, output = run(folder, f"model_loop_{label}", loop_deck(setting, temp, vdd))
     names = ["op_r1", "op_sref", "op_bias_ok"] + [f"{name}_{part}" for name in ("pi_m_pi_out", "pi_m_pi_s",
                                                                               "pi_out_pi_s") for part in ("re", "im")]
     loop_values = echoed(output, names)
-    for name, level in (("core", values["op_bias_ok"]), ("loop", loop_values["op_bias_ok"])):
-        if level < 0.5 * vdd:
-            raise CharacterisationError(f"bias_ok is low ({level:.3f} V) in the {name} characterisation")
-
-    # node admittances with the other two nodes held
-    y_zz = -_admittance(values, "z", "iz")
-    y_xx = -_admittance(values, "x", "ix")
-    y_ww = -_admittance(values, "w", "iw")
-    c_z0, c_x0 = y_zz.imag / omega, y_xx.imag / omega
-    c_z1 = -_admittance(values, "code1_z", "iz").imag / omega
-    c_x1 = -_admittance(values, "code1_x", "ix").imag / omega
-
-    # static transfers
-    u_w, sweep_w = sweep(core_folder, "sweep_w.txt", ["iz", "iw"])
-    u_x, sweep_x = sweep(core_folder, "sweep_x.txt", ["iz", "ix", "h1", "h2", "vdet", "vrep", "iint"])
-    u_z, sweep_z = sweep(core_folder, "sweep_z.txt", ["iz", "ix", "iw"])
-    v_servo, sweep_servo = sweep(core_folder, "sweep_servo.txt", ["iw"])
+    if loop_values["op_bias_ok"] < 0.5 * vdd:
+        raise CharacterisationError(f"bias_ok is low ({loop_values['op_bias_ok']:.3f} V) in the loop characterisation")
     e_error, sweep_error = sweep(loop_folder, "sweep_error.txt", ["is", "im"])
     v_ctl, sweep_vtoi = sweep(loop_folder, "sweep_vtoi.txt", ["ib"])
-    w_steps = nested_sweep(core_folder / "sweep_gmc.txt", 2, len(BIAS_POINTS_UA))
-    span = 0.1
-
-    gm_a = qosc.Transconductor(qosc.Curve.fitted(np.concatenate([u_w, -u_x]),
-                                                 np.concatenate([sweep_w["iz"], sweep_x["iz"]]), span), span)
-    gm_b = qosc.Transconductor(qosc.Curve.fitted(u_z, sweep_z["ix"], span), span)
-    gm_b2 = qosc.Transconductor(qosc.Curve.fitted(u_z, sweep_z["iw"], span), span)
-    gm_c = qosc.Transconductor(qosc.Curve.fitted(u_w, -sweep_w["iw"], span), span)
-    g_z = -_slope(u_z, sweep_z["iz"])
-    g_x = -_slope(u_x, sweep_x["ix"])
-
-    # lags from the phase of each transfer at the test frequency
-    tau_a_w = _lag(_admittance(values, "w", "iz"), omega)
-    tau_a_x = _lag(-_admittance(values, "x", "iz"), omega)
-    tau_b = _lag(_admittance(values, "z", "ix"), omega)
-    tau_b2 = _lag(_admittance(values, "z", "iw"), omega)
-
-    # w node: gmC with its lag and the node capacitance, g/(1 + j omega tau) + j omega C
-    g_c = gm_c.gm
-    ratio = g_c / y_ww.real - 1.0
-    tau_c = math.sqrt(ratio) / omega if ratio > 0 else 0.0
-    c_w = (y_ww.imag + g_c * omega * tau_c / (1 + (omega * tau_c) ** 2)) / omega
-
-    # gmC against its bias, from the +-5 mV steps at each bias point
-    gmc_points = -(w_steps[:, 1] - w_steps[:, 0]) / 0.01
-    gmc_bias = qosc.Curve(BIAS_POINTS_UA * 1e-6, gmc_points)
 
     # PI network elements
     r_z = 1.0 / _admittance(loop_values, "pi_m", "pi_out").real
     c_i = _admittance(loop_values, "pi_m", "pi_s").imag / omega
     c_r = _admittance(loop_values, "pi_out", "pi_s").imag / omega
-    unit_cap = c_i / 14
 
-    # detector: static hold levels, then droop and exponent from the stepped sine
+    # detector: droop and exponent from the stepped sine
     report(f"model: characterising peak_det on a stepped 1 MHz sine ({label})")
     detector_folder, _ = run(folder, f"model_detector_{label}", detector_deck(setting, temp, vdd))
     levels, droop, _ = _detector_levels(detector_folder)
-    hold_1 = qosc.Curve(u_x, sweep_x["h1"])
-    hold_2 = qosc.Curve(u_x, sweep_x["h2"])
-    at_rest = np.argmin(np.abs(u_x))
-    hold_shift = float(sweep_x["vdet"][at_rest] - 0.5 * (sweep_x["h1"][at_rest] + sweep_x["h2"][at_rest]))
-    vrep = float(sweep_x["vrep"][at_rest])
-    n_ut = fit_hold_exponent(hold_1, hold_2, hold_shift, vrep, droop, levels)
+    n_ut = fit_hold_exponent(core["hold_1"], core["hold_2"], core["hold_shift"], core["vrep"], droop, levels)
 
-    parameters = qosc.Parameters(
-        vdd=vdd, temp=temp,
-        c_z0=c_z0, c_z_unit=c_z1 - c_z0, c_x0=c_x0, c_x_unit=c_x1 - c_x0, c_w=c_w,
-        g_z=g_z, g_x=g_x, r1=loop_values["op_r1"],
-        gm_a=gm_a, gm_b=gm_b, gm_b2=gm_b2, gm_c=gm_c,
-        tau_a_w=tau_a_w, tau_a_x=tau_a_x, tau_b=tau_b, tau_b2=tau_b2, tau_c=tau_c,
-        ib_c0=values["op_ib_c"], gmc_bias=gmc_bias,
-        hold_1=hold_1, hold_2=hold_2, hold_shift=hold_shift, vrep=vrep, droop_v_per_s=droop, n_ut=n_ut,
+    core["extra"]["detector_mv"] = levels
+    return qosc.Parameters(
+        vdd=vdd, temp=temp, r1=loop_values["op_r1"], droop_v_per_s=droop, n_ut=n_ut,
         error_s=qosc.Curve(e_error, sweep_error["is"]), error_m=qosc.Curve(e_error, sweep_error["im"]),
         r_z=r_z, c_i=c_i, c_r=c_r, vtoi=qosc.Curve(v_ctl, sweep_vtoi["ib"]),
-        servo_in=qosc.Curve(u_x, sweep_x["iint"]), servo_out=qosc.Curve(v_servo, sweep_servo["iw"]),
-        c_servo=4 * unit_cap,
-        extra={"ib_a_ua": 1e6 * values["op_ib_a"], "ib_b_ua": 1e6 * values["op_ib_b"],
-               "detector_mv": levels, "y_ww": y_ww})
-    return parameters
-
-
-def _core_only(values, core_folder, loop_from, temp, vdd, omega):
-    """Parameters from the core deck alone, with the loop and detector parameters of loop_from."""
-    if values["op_bias_ok"] < 0.5 * vdd:
-        raise CharacterisationError(f"bias_ok is low ({values['op_bias_ok']:.3f} V) in the core characterisation")
-
-    # node admittances and static transfers, as in the whole characterisation
-    y_ww = -_admittance(values, "w", "iw")
-    c_z0 = -_admittance(values, "z", "iz").imag / omega
-    c_x0 = -_admittance(values, "x", "ix").imag / omega
-    c_z1 = -_admittance(values, "code1_z", "iz").imag / omega
-    c_x1 = -_admittance(values, "code1_x", "ix").imag / omega
-    u_w, sweep_w = sweep(core_folder, "sweep_w.txt", ["iz", "iw"])
-    u_x, sweep_x = sweep(core_folder, "sweep_x.txt", ["iz", "ix", "h1", "h2", "vdet", "vrep", "iint"])
-    u_z, sweep_z = sweep(core_folder, "sweep_z.txt", ["iz", "ix", "iw"])
-    v_servo, sweep_servo = sweep(core_folder, "sweep_servo.txt", ["iw"])
-    w_steps = nested_sweep(core_folder / "sweep_gmc.txt", 2, len(BIAS_POINTS_UA))
-    span = 0.1
-    gm_a = qosc.Transconductor(qosc.Curve.fitted(np.concatenate([u_w, -u_x]),
-                                                 np.concatenate([sweep_w["iz"], sweep_x["iz"]]), span), span)
-    gm_b = qosc.Transconductor(qosc.Curve.fitted(u_z, sweep_z["ix"], span), span)
-    gm_b2 = qosc.Transconductor(qosc.Curve.fitted(u_z, sweep_z["iw"], span), span)
-    gm_c = qosc.Transconductor(qosc.Curve.fitted(u_w, -sweep_w["iw"], span), span)
-
-    # gmC lag and the w node capacitance
-    ratio = gm_c.gm / y_ww.real - 1.0
-    tau_c = math.sqrt(ratio) / omega if ratio > 0 else 0.0
-    c_w = (y_ww.imag + gm_c.gm * omega * tau_c / (1 + (omega * tau_c) ** 2)) / omega
-
-    at_rest = np.argmin(np.abs(u_x))
-    reused = loop_from
-    return qosc.Parameters(
-        vdd=vdd, temp=temp,
-        c_z0=c_z0, c_z_unit=c_z1 - c_z0, c_x0=c_x0, c_x_unit=c_x1 - c_x0, c_w=c_w,
-        g_z=-_slope(u_z, sweep_z["iz"]), g_x=-_slope(u_x, sweep_x["ix"]), r1=reused.r1,
-        gm_a=gm_a, gm_b=gm_b, gm_b2=gm_b2, gm_c=gm_c,
-        tau_a_w=_lag(_admittance(values, "w", "iz"), omega), tau_a_x=_lag(-_admittance(values, "x", "iz"), omega),
-        tau_b=_lag(_admittance(values, "z", "ix"), omega), tau_b2=_lag(_admittance(values, "z", "iw"), omega),
-        tau_c=tau_c, ib_c0=values["op_ib_c"],
-        gmc_bias=qosc.Curve(BIAS_POINTS_UA * 1e-6, -(w_steps[:, 1] - w_steps[:, 0]) / 0.01),
-        hold_1=qosc.Curve(u_x, sweep_x["h1"]), hold_2=qosc.Curve(u_x, sweep_x["h2"]),
-        hold_shift=float(sweep_x["vdet"][at_rest] - 0.5 * (sweep_x["h1"][at_rest] + sweep_x["h2"][at_rest])),
-        vrep=float(sweep_x["vrep"][at_rest]), droop_v_per_s=reused.droop_v_per_s, n_ut=reused.n_ut,
-        error_s=reused.error_s, error_m=reused.error_m, r_z=reused.r_z, c_i=reused.c_i, c_r=reused.c_r,
-        vtoi=reused.vtoi, servo_in=qosc.Curve(u_x, sweep_x["iint"]), servo_out=qosc.Curve(v_servo, sweep_servo["iw"]),
-        c_servo=reused.c_servo,
-        extra={"ib_a_ua": 1e6 * values["op_ib_a"], "ib_b_ua": 1e6 * values["op_ib_b"],
-               "detector_mv": reused.extra.get("detector_mv"), "y_ww": y_ww, "loop_reused": True})
+        c_servo=4 * c_i / 14, **core)
 
 
 def fit_hold_exponent(hold_1, hold_2, shift, vrep, droop, levels, cycles=12, points=200):
     """n*UT of the hold followers that gives the measured vdet - vrep for a 50 mV sine."""
-    target = levels[DETECTOR_MV[0]] if DETECTOR_MV[0] in levels else None
-    if target is None:
+    if DETECTOR_MV[0] not in levels:
         raise CharacterisationError("no detector level at the first amplitude")
+    target = levels[DETECTOR_MV[0]]
     phase = 2 * math.pi * np.arange(cycles * points) / points
     q = DETECTOR_MV[0] * 1e-3 * np.sin(phase)
     u1, u2 = hold_1(q), hold_2(q)
