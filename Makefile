@@ -8,6 +8,7 @@ MODEL_CONFIG := benches/model.toml
 TUNING_RUN := build/signoff/model_tuning
 SPECTRUM_RUN := build/signoff/model_spectrum
 PROCESS_RUN := build/signoff/model_process
+LAYOUTS := qosc_core
 RUN ?= build/signoff/pohquadtone
 CORE_RUN ?= build/signoff/qosc_core
 
@@ -61,7 +62,7 @@ model-process: layout
 	$(PYTHON) doc/plot_curves.py $(RUN) model_process
 
 layout:
-	$(PYTHON) layout/qosc_core.py
+	@for block in $(LAYOUTS); do $(PYTHON) layout/$$block.py || exit 1; done
 
 datasheet:
 	$(PYTHON) doc/make_tables.py $(RUN) $(CORE_RUN) --readme README.md
