@@ -16,9 +16,16 @@ XLAMP ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 
 XLSRV ib_servo ib_servo 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cok bias_ok 0 20f
 
+* start-up device's current, read on a copy of XMST biased from the cell's own sense and ng nets,
+* because the extracted cell renumbers its devices
+Egate st_gate 0 xbias.sense 0 1
+Edrain st_drain 0 xbias.ng 0 1
+Vst st_drain st_node 0
+XST st_node st_gate vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 .control
 set num_threads=1
-save i(vsense) v(bias_ok)
+save i(vsense) v(bias_ok) i(vst)
 tran 10n 40u 0 20n uic
 
 * final current, printed even when the reference never left zero
@@ -28,6 +35,14 @@ let t_high = 0
 meas tran i_final find i(vsense) at=40u
 let iref_ua = 1e6 * i_final
 echo "iref_ua = $&iref_ua"
+
+* settled start-up current as a share of the reference, averaged because the copy's drain and gate
+* follow the cell's nets through sources and carry their step-to-step charging current
+meas tran i_startup avg i(vst) from=30u to=40u
+if i_final > 1e-7
+  let startup_ppm = 1e6 * abs(i_startup) / i_final
+  echo "startup_ppm = $&startup_ppm"
+end
 
 * settling band, measured only above 100 nA because a dead reference has no edge to find
 if i_final > 1e-7

@@ -44,12 +44,16 @@ XMAMPC ib_amp vcp aamp vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=
 XMSRV asrv pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSRVC ib_servo vcp asrv vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* level sense, one unit against a weak sink
-XMS sense pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* the sink follows vdd and mobility roughly as the core does, so the trip point stays near half
-* two devices in series because the model bins stop at L = 20
+* level sense, a copy of the reference branch against a weak sink
+XMS sense pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* The sink's current goes as mobility times (vdd - VT) squared and the reference's as one over
+* mobility times R squared, so the two close in cold at high supply with high R. At ff with high
+* R, -20 C and 1.98 V the sink draws about 0.4 of XMS, and at ss with low R, 85 C and 1.62 V
+* about 0.05, where the start-up still lets go near 5 percent of the final current.
+* three devices in series, because the model bins stop at L = 20 and W = 0.42 misbehaves at ss and 85 C
 XMK sense vdd sink vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMK2 sink vdd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=10 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMK2 sink vdd sink2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMK3 sink2 vdd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=10 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * start-up, on while sense is low
 XMST ng sense vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

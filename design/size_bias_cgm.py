@@ -90,7 +90,8 @@ def main():
           f"at {GATE_DIODE[2] * 1e6:.1f} uA; M2C nfet_01v8_lvt W={N_CASCODE[0]} L={N_CASCODE[1]}, M1C at half its W")
 
     print("  sense, sink, start-up and buffer are set by simulation, not by the tables:")
-    print("  XMS unit copy; XMK + XMK2 nfet_01v8 W=0.5 L=20 and L=10 in series, gate at vdd (about 2.3 uA)")
+    print("  XMS a copy of the reference branch (M3); XMK, XMK2 and XMK3 nfet_01v8 W=0.5 at L=20, 20 and 10 in series,")
+    print("  gate at vdd, at most 0.42 of XMS at ff with high R, -20 C and 1.98 V")
     print("  XMST pfet_01v8 W=0.42 L=1; inverters nfet W=0.42 and pfet W=0.84 at L=0.5 then L=0.15")
 
     # square-law estimate: I ~ 1/(mu*R^2), mu ~ T^-1.5
