@@ -1,10 +1,25 @@
 """gm/ID table look-up"""
 
 import csv
+import math
 from functools import lru_cache
 from pathlib import Path
 
 TABLES = Path(__file__).resolve().parent / "tables"
+
+# The kit draws each device's VT shift with sigma A/sqrt(W*L) (its vth0_slope, V*um), so the VT
+# difference of a matched pair has sqrt(2) times that.
+A_VT = {"nfet_01v8": 3.356e-3, "nfet_01v8_lvt": 5.456e-3, "pfet_01v8": 5.856e-3, "pfet_01v8_lvt": 13.89e-3}
+
+
+def device_offset(device, width, length):
+    """Sigma of one device's VT shift, V."""
+    return A_VT[device] / math.sqrt(width * length)
+
+
+def pair_offset(device, width, length):
+    """Sigma of the VT difference of two matched devices, V."""
+    return math.sqrt(2) * device_offset(device, width, length)
 
 
 @lru_cache(maxsize=None)

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gmid import at_gm_id, at_length  # noqa: E402
+from gmid import at_gm_id, at_length, device_offset  # noqa: E402
 
 IB = 10e-6
 TAIL = IB / 2
@@ -16,7 +16,6 @@ UNITS_DEG = 6
 GM_CELL = 63e-6
 
 # Pelgrom VT coefficients of the kit's mismatch models, V*um
-A_VT = {"nfet_01v8": 3.5e-3, "nfet_01v8_lvt": 5.46e-3, "pfet_01v8_lvt": 10.9e-3}
 
 # device, role, L, gm/ID at tt, current
 DEVICES = [
@@ -68,7 +67,7 @@ def offset():
     print("offset from VT mismatch at tt, one sigma")
     total = 0.0
     for name, device, width, length, units, gm_id, current in MATCHED:
-        unit = A_VT[device] / (width * length) ** 0.5
+        unit = device_offset(device, width, length)
         if units == 1:
             pair = unit * 2 ** 0.5
         else:

@@ -3,7 +3,7 @@
 
 import math
 
-from gmid import at_current
+from gmid import at_current, pair_offset
 
 UNIT_OHM = 5345.0
 MIM_UNIT_F = 0.9e-12
@@ -33,7 +33,6 @@ BIAS_SCALE = {"slow_cold": 6.9 / 10.2, "tt": 1.0, "fast_hot": 16.8 / 10.2}
 # vrep below vdd in the locked circuit, opamp_loop.vrep_below_vdd_v
 VREP_BELOW_VDD = {"slow_cold": 0.293, "tt": 0.548, "fast_hot": 0.908}
 
-AVT = {"nfet_01v8": 3.356, "pfet_01v8_lvt": 10.89}
 KD = 3.8
 
 ROLES = [
@@ -76,8 +75,8 @@ def main():
         print(f"  {corner:10s} crossover {khz:5.1f} kHz, {crossover / zero:4.1f} times the zero, zero lead {lead:4.1f} deg")
 
     # integral pair and mirror offsets at vdet, referred to the Q peak
-    pair = math.sqrt(2) * AVT["nfet_01v8"] / math.sqrt(8 * 8)
-    mirror = (math.sqrt(2) * AVT["pfet_01v8_lvt"] / math.sqrt(4 * 16)
+    pair = 1e3 * pair_offset("nfet_01v8", 8, 8)
+    mirror = (1e3 * pair_offset("pfet_01v8_lvt", 4, 16)
               * points["integral mirror"]["gm_id"] / points["integral pair"]["gm_id"])
     print(f"integral pair offset {pair:.2f} mV at vdet ({2 * pair / KD:.2f} mVpp of Q), "
           f"mirror {mirror:.2f} mV ({2 * mirror / KD:.2f} mVpp of Q)")

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gmid import at_current  # noqa: E402
+from gmid import at_current, pair_offset  # noqa: E402
 
 # bias: one quarter finger of bias_cgm's 5 uA unit
 IB = 5e-6 / 16
@@ -26,13 +26,10 @@ FILTER_RESISTORS = 10
 R_DEGENERATION = 325.0 * 22 / 0.69
 DEGENERATION_UNITS = 9
 
-# Pelgrom VT coefficients, V*um
-A_VT = {"nfet_01v8": 3.5e-3, "pfet_01v8_lvt": 10.9e-3}
-
 # operating points: name, device, W, L, current
 DEVICES = [
     ("XM1/XM2", "nfet_01v8", 2.0, 8.0, SENSE_TAIL / 2),
-    ("XM1C/XM2C", "nfet_01v8_lvt", 4.0, 0.5, SENSE_TAIL / 2),
+    ("XM1C/XM2C", "nfet_01v8_lvt", 16.0, 0.5, SENSE_TAIL / 2),
     ("XM3/XM4", "pfet_01v8_lvt", 1.0, 16.0, SENSE_TAIL / 2),
     ("XMT", "nfet_01v8", 1.0, 16.0, SENSE_TAIL),
     ("XMT2/XMT3", "nfet_01v8", 7.0, 4.0, OUTPUT_TAIL),
@@ -69,8 +66,8 @@ def main():
     print(f"  loop gain at 1 MHz = {20 * math.log10(crossover / 1e6 * pole / 1e6):.0f} dB")
 
     # input offset, pair plus mirror referred through the gm/ID ratio
-    pair = A_VT["nfet_01v8"] / math.sqrt(2.0 * 8.0)
-    mirror = A_VT["pfet_01v8_lvt"] / math.sqrt(1.0 * 16.0) * points["XM3/XM4"]["gm_id"] / points["XM1/XM2"]["gm_id"]
+    pair = pair_offset("nfet_01v8", 2.0, 8.0)
+    mirror = pair_offset("pfet_01v8_lvt", 1.0, 16.0) * points["XM3/XM4"]["gm_id"] / points["XM1/XM2"]["gm_id"]
     print(f"  offset sigma = {math.hypot(pair, mirror) * 1e3:.2f} mV (pair {pair * 1e3:.2f}, mirror {mirror * 1e3:.2f})")
     print(f"  supply current = {(IB + SENSE_TAIL + 2 * OUTPUT_TAIL) * 1e6:.2f} uA with ib")
 
