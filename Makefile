@@ -9,6 +9,8 @@ TUNING_RUN := build/signoff/model_tuning
 SPECTRUM_RUN := build/signoff/model_spectrum
 PROCESS_RUN := build/signoff/model_process
 LAYOUTS := qosc_core
+LEAVES :=
+LOOP_CONFIG := signoff/loop_bias.toml
 RUN ?= build/signoff/pohquadtone
 CORE_RUN ?= build/signoff/qosc_core
 
@@ -36,7 +38,11 @@ blocks:
 
 crossings: layout
 	signoff sim benches/crossings.toml osc opamp_loop bias_start ag_gm_op --samples 0 --out build/crossings \
-		--corner slow_cold_high_vdd,fast_hot_low_vdd,ss_passives_low,ff_passives_high
+		--corner slow_cold_high_vdd,fast_hot_low_vdd,ss_passives_low,ff_passives_high -j 4
+	signoff sim benches/crossings.toml trim --out build/crossings_trim --corner ss_passives_low,ff_passives_high \
+		--at temp=-20,85 --at vdd=1.62,1.98 -j 4
+	signoff sim benches/crossings.toml slow_ramp --out build/crossings_ramp \
+		--corner tt,slow_cold,fast_hot,slow_cold_high_vdd,fast_hot_low_vdd,ss_passives_low,ff_passives_high -j 4
 
 headroom: layout
 	signoff sim benches/crossings.toml headroom --corner slow_cold --schematic --out build/headroom
@@ -61,8 +67,15 @@ model-process: layout
 	$(PYTHON) doc/model_tables.py process $(PROCESS_RUN)
 	$(PYTHON) doc/plot_curves.py $(RUN) model_process
 
+# draw every block, then merge the parallel fingers of Magic's extraction for the simulations
 layout:
 	@for block in $(LAYOUTS); do $(PYTHON) layout/$$block.py || exit 1; done
+	signoff extract -D merged= $(CORE_CONFIG) qosc_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/qosc_core.spice build/merged/qosc_core.spice
+	@for leaf in $(LEAVES); do \
+		signoff extract -D merged= $(LOOP_CONFIG) $$leaf || exit 1; \
+		$(PYTHON) layout/merge_fingers.py build/extracted/$$leaf.spice build/merged/$$leaf.spice || exit 1; \
+	done
 
 datasheet:
 	$(PYTHON) doc/make_tables.py $(RUN) $(CORE_RUN) --readme README.md

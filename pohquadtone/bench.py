@@ -65,6 +65,7 @@ class Run:
     step_mv: float = 0.0
     edge_ns: float = 100.0
     inject_ua: float = 0.0
+    ramp_us: float = RAMP_US
 
 
 def code_bits(code):
@@ -83,7 +84,7 @@ def code_wave(run, bit, ramp, vdd):
     points = f"0 0 {ramp} {level}"
     if run.code_step is not None:
         at_us, code = run.code_step
-        if not RAMP_US < at_us < run.stop_us:
+        if not run.ramp_us < at_us < run.stop_us:
             raise BenchError(f"code step at {at_us} us lies outside the ramp end and the stop time")
         points += f" {at_us * 1e-6:.9g} {level} {at_us * 1e-6 + 1e-9:.9g} {bit_level(code, bit, vdd)}"
     return points
@@ -91,7 +92,7 @@ def code_wave(run, bit, ramp, vdd):
 
 def deck(environment, run):
     """One whole-circuit deck: vdd ramp, bench sources with their impedances, 0.1 pF loads."""
-    ramp = RAMP_US * 1e-6
+    ramp = run.ramp_us * 1e-6
     vdd = run.vdd
     fsel = "\n".join(
         f"Vfsel{bit} fsel{bit}_drive 0 PWL({code_wave(run, bit, ramp, vdd)})\nRfsel{bit} fsel{bit}_drive fsel{bit} 1k"
@@ -103,7 +104,7 @@ def deck(environment, run):
     inject = f"\n* offset current into out_i\nIinject 0 out_i DC {run.inject_ua}u" if run.inject_ua else ""
     reference = f"PWL(0 0 {ramp} {vdd / 2 + 0.05})"
     if run.step_us is not None:
-        if not RAMP_US < run.step_us < run.stop_us:
+        if not run.ramp_us < run.step_us < run.stop_us:
             raise BenchError(f"reference step at {run.step_us} us lies outside the ramp end and the stop time")
         step, edge = run.step_us * 1e-6, run.edge_ns * 1e-9
         reference = f"PWL(0 0 {ramp} {vdd / 2 + 0.05} {step} {vdd / 2 + 0.05} {step + edge} {vdd / 2 + 0.05 + run.step_mv * 1e-3})"
