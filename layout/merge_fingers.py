@@ -1,12 +1,17 @@
 #!/usr/bin/env python3
 """Merge parallel MOSFET fingers of an extracted netlist"""
 
+# Fingers merge into one device of the finger's width with m set to their count. One device of the
+# summed width with nf set gives other currents at ss and ff, because the kit's corner shifts then
+# follow the wide device, while m keeps the finger's own model and the kit's mismatch still scales
+# with the whole area.
+
 import argparse
 import re
 import sys
 from pathlib import Path
 
-SIZE_KEYS = ("w", "ad", "as", "pd", "ps")
+JUNCTION_KEYS = ("ad", "as", "pd", "ps")
 
 
 def logical_lines(text):
@@ -54,17 +59,16 @@ def merge(lines):
         name, (drain, gate, source, body), model, params = parsed
         if "m" in params or "mult" in params:
             raise ValueError(f"a multiplier is not merged: {line}")
-        extra = tuple(sorted((key, value) for key, value in params.items() if key not in SIZE_KEYS + ("nf",)))
+        extra = tuple(sorted((key, value) for key, value in params.items() if key not in JUNCTION_KEYS))
         terminals = tuple(sorted((drain, source)))
         key = (model, gate, body, terminals, extra)
-        sizes = {size: number(params.get(size, "0"), line) for size in SIZE_KEYS}
+        sizes = {size: number(params.get(size, "0"), line) for size in JUNCTION_KEYS}
         # keep each finger's junctions with its own net, so a swapped finger swaps its areas
         if (drain, source) != terminals:
             sizes["ad"], sizes["as"] = sizes["as"], sizes["ad"]
             sizes["pd"], sizes["ps"] = sizes["ps"], sizes["pd"]
-        sizes["nf"] = number(params.get("nf", "1"), line)
         if key not in groups:
-            groups[key] = {"name": name, "fingers": 0, **{size: 0.0 for size in SIZE_KEYS + ("nf",)}}
+            groups[key] = {"name": name, "fingers": 0, **{size: 0.0 for size in JUNCTION_KEYS}}
             order.append(("device", key))
         group = groups[key]
         group["fingers"] += 1
@@ -78,10 +82,11 @@ def merge(lines):
             continue
         model, gate, body, (drain, source), extra = item
         group = groups[item]
-        params = [f"ad={group['ad']:.6g}", f"pd={group['pd']:.6g}", f"as={group['as']:.6g}",
-                  f"ps={group['ps']:.6g}", f"w={group['w']:.6g}"] + [f"{key}={value}" for key, value in extra]
-        if group["nf"] > 1:
-            params.append(f"nf={group['nf']:.0f}")
+        count = group["fingers"]
+        params = [f"{size}={group[size] / count:.6g}" for size in JUNCTION_KEYS]
+        params += [f"{key}={value}" for key, value in extra]
+        if count > 1:
+            params.append(f"m={count}")
         merged.append(f"{group['name']} {drain} {gate} {source} {body} {model} {' '.join(params)}")
     return merged, len(groups), sum(group["fingers"] for group in groups.values())
 

@@ -30,10 +30,9 @@ def test_parallel_fingers_merge_with_their_junctions():
     merged = devices(lines)
     # X1 is X0 turned round, so its source areas join X0's drain net d1
     pair = merged[("d1", "g1", "s", "vss")]
-    assert pair["w"] == pytest.approx(2.0)
-    assert pair["nf"] == 2
-    assert (pair["ad"], pair["as"]) == (pytest.approx(0.58), pytest.approx(0.29))
-    assert (pair["pd"], pair["ps"]) == (pytest.approx(5.16), pytest.approx(2.58))
+    assert (pair["w"], pair["m"]) == (1.0, 2)
+    assert (pair["ad"], pair["as"]) == (pytest.approx(0.29), pytest.approx(0.145))
+    assert (pair["pd"], pair["ps"]) == (pytest.approx(2.58), pytest.approx(1.29))
 
 
 def test_other_lengths_resistors_and_capacitors_stay():
@@ -43,6 +42,12 @@ def test_other_lengths_resistors_and_capacitors_stay():
     assert lengths == [1.0, 2.0]
     assert sum(1 for line in lines if line.startswith("C")) == 2
     assert any("res_high_po_1p41" in line for line in lines)
+
+
+def test_fingers_of_other_widths_stay_apart():
+    text = ".subckt a d g s b\nX0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1\nX1 d g s b sky130_fd_pr__nfet_01v8 w=2 l=1\n.ends\n"
+    lines, count, fingers = merge_fingers.merge(merge_fingers.logical_lines(text))
+    assert (count, fingers) == (2, 2)
 
 
 def test_multiplier_is_refused(tmp_path):
