@@ -8,7 +8,7 @@ MODEL_CONFIG := benches/model.toml
 TUNING_RUN := build/signoff/model_tuning
 SPECTRUM_RUN := build/signoff/model_spectrum
 PROCESS_RUN := build/signoff/model_process
-LAYOUTS := qosc_core
+LAYOUTS := qosc_core agc_amp
 RUN ?= build/signoff/pohquadtone
 CORE_RUN ?= build/signoff/qosc_core
 
