@@ -550,3 +550,23 @@ percent at tt, slow_cold and fast_hot (bias_start), and its supply span falls fr
 percent at tt (bias_vdd block bench). At ff, 85 C its current is 5.3 percent lower at 1.62 V than at
 1.98 V.
 
+
+opamp_loop on the extracted agc_amp
+-----------------------------------
+
+The bench now breaks the loop inside a flat copy of agc_amp, which signoff takes from the schematic or
+from the extraction. Two faults showed on the way.
+
+Cause: with the flat copy, the operating point at slow_cold and at fast_hot again ended with s far
+above the supply, at 4.3 V at fast_hot, because the servo could drive s anywhere. On the extraction,
+47 fF of wiring between vctl and s, left on the op-amp side, closed the loop past the break, so the
+measured gain stopped rising below about 2 kHz at 48.6 dB.
+
+Fix: the servo output is limited to the supplies, and both sides of the break start at the locked
+vctl. The wiring capacitance between vctl and the PI network (s, m and the inner nodes of Rz) moves
+with the Rz unit and CR1, because it lies in parallel with them. On the schematic the phase margin is
+88.25, 88.39 and 88.37 degrees at tt, slow_cold and fast_hot, against 88.32, 88.43 and 88.47 from the
+former deck. The difference comes from vtoi's gate, which now loads the op-amp side of the break. The
+drawn block gives 80.9, 82.1 and 79.9 degrees. Removing the extracted capacitance of s alone brings tt
+back to 84.6 degrees, and removing all of it to 88.3 degrees, so the loss is the bottom-plate and
+wiring capacitance of the summing node and its neighbours.
