@@ -88,6 +88,7 @@ pytest:
 
 signoff: layout
 	signoff run $(CORE_CONFIG)
+	signoff run $(LOOP_CONFIG)
 	signoff run $(CONFIG)
 
 test: pytest signoff
