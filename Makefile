@@ -8,14 +8,14 @@ MODEL_CONFIG := benches/model.toml
 TUNING_RUN := build/signoff/model_tuning
 SPECTRUM_RUN := build/signoff/model_spectrum
 PROCESS_RUN := build/signoff/model_process
-LEAVES := peak_det agc_amp
+LEAVES := peak_det agc_amp vtoi
 LAYOUTS := qosc_core $(LEAVES)
 LOOP_CONFIG := signoff/loop_bias.toml
 RUN ?= build/signoff/pohquadtone
 CORE_RUN ?= build/signoff/qosc_core
 
 .PHONY: all tables sizing sim blocks crossings headroom phase-noise model-tuning model-spectrum model-process \
-	layout datasheet test pytest signoff clean
+	gds layout datasheet test pytest signoff clean
 
 all: sim
 
@@ -67,9 +67,12 @@ model-process: layout
 	$(PYTHON) doc/model_tables.py process $(PROCESS_RUN)
 	$(PYTHON) doc/plot_curves.py $(RUN) model_process
 
-# draw every block, then merge the parallel fingers of Magic's extraction for the simulations
-layout:
+# draw every block
+gds:
 	@for block in $(LAYOUTS); do $(PYTHON) layout/$$block.py || exit 1; done
+
+# extract each drawn block and merge the parallel fingers of Magic's netlist for the simulations
+layout: gds
 	signoff extract -D merged= $(CORE_CONFIG) qosc_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/qosc_core.spice build/merged/qosc_core.spice
 	@for leaf in $(LEAVES); do \
@@ -81,6 +84,7 @@ datasheet:
 	$(PYTHON) doc/make_tables.py $(RUN) $(CORE_RUN) --readme README.md
 	$(PYTHON) doc/plot_block_diagram.py
 	$(PYTHON) doc/plot_curves.py $(RUN)
+	$(PYTHON) layout/plot_layout.py
 	$(PYTHON) benches/plot_iq.py $(RUN)/spec/osc/tt/osc_main/osc_main.txt doc/plots/iq_tt.png
 
 pytest:

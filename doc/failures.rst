@@ -570,3 +570,63 @@ former deck. The difference comes from vtoi's gate, which now loads the op-amp s
 drawn block gives 80.9, 82.1 and 79.9 degrees. Removing the extracted capacitance of s alone brings tt
 back to 84.6 degrees, and removing all of it to 88.3 degrees, so the loss is the bottom-plate and
 wiring capacitance of the summing node and its neighbours.
+
+Start-up device set the reference cold at high supply
+------------------------------------------------------
+
+At ff with high R and C, -20 C and 1.98 V, bias_cgm's start-up device XMST stayed on and carried 427 nA
+into the diode branch, which raised the reference from 5.63 to 7.13 uA. The trim bench at that crossing
+chose code 0 at 0.954 MHz in its search and held 1.039 MHz at -20 C and 1.98 V, a drift of +8.9
+percent.
+
+Cause: the level sense XMS (one 5 uA mirror unit) pulls sense up against the sink XMK and XMK2, whose
+current goes as mobility times (vdd - VT) squared, while the beta multiplier's current goes as one over
+mobility times R squared. Cold, at high supply and with high R the two meet: the sink drew 1.1 times
+XMS's current there, so sense fell until XMST conducted and regulated the reference to the sink.
+
+Fix: XMS is a copy of the reference branch (W 32, twice the unit), and the sink is three W 0.5 devices of
+L 20, 20 and 10 in series. A W 0.42 sink was tried first, but at ss and 85 C its model drew 17.8 uA with
+the gate at vdd, so the wider device stays. The sink now draws 0.42 of XMS's current at ff with high R
+and C, -20 C and 1.98 V, and 0.042 at ss with low R and C, 85 C and 1.62 V, where the start-up still
+lets go near 4 percent of the final current. bias_start prints the start-up device's settled current as
+a share of the reference (bias_start.startup_ppm, read on a copy of XMST biased from the cell's sense
+and ng nets), held at 500 ppm or less by the row bias_startup_off at every corner and at -20 and 85 C,
+1.62 and 1.98 V. At the crossing it fell from 59,790 to 0.19 ppm, the reference from 7.13 to 5.63 uA,
+and the trim bench now holds 0.949 MHz at code 0 there (-0.54 percent from its search). Start-up time
+rose from 1.23 to 1.46 us at tt.
+
+Merged fingers ran fast at slow_cold
+------------------------------------
+
+With the extraction's parallel fingers merged into one device of the summed width with nf set, the osc
+bench at tt gave every figure of Magic's netlist, but at slow_cold the search ran code 3 at 0.7845 MHz
+against 0.7819 MHz, and the held frequency was 0.4 percent higher.
+
+Cause: the kit's corner shifts follow the width that the simulator sees for the whole device, so a W 32
+nf 16 p device draws 7 percent more current at slow_cold than sixteen W 2 fingers, and 1.7 percent more
+for an n pair, while the two agree exactly at tt. A W 2 device with m 16 agrees with the sixteen fingers
+at both corners.
+
+Fix: layout/merge_fingers.py writes each group of fingers as one device of the finger's width with m set
+to their count and the junctions averaged. The osc bench then gives Magic's figures at tt and slow_cold
+(below 0.001 mVpp and 0.001 degrees apart) in 73 and 82 s against 247 and 226 s. Note that the
+schematics still use nf, so a schematic run at ss or ff differs from the extraction by this effect too.
+
+MIM plate-to-plate term in the extraction
+-----------------------------------------
+
+Magic adds a capacitance between the top and bottom plates of every MIM unit beside the device itself,
+about 36 fF on a 20 um unit, which is why the arrays were recentred with a smaller unit (Extracted core
+runs slow, above).
+
+Cause: one unit of 10, 20 and 30 um, each extracted alone (``signoff extract`` on a scratch
+configuration), gives 9.49, 35.84 and 78.99 fF between the plates, which fits 84.3 aF/um2 of area plus
+0.106 fF/um of perimeter within 0.1 percent. The area term is the metal 4 to metal 3 plate capacitance
+over the unit, where the capm plate lies between them at the top plate's potential, so no field reaches
+metal 3 there and the device's own 2.00 fF/um2 already holds the unit's capacitance. The perimeter part
+is about half the model's own perimeter term of 0.19 fF/um, which already covers the unit's fringe. Magic
+therefore counts the unit a second time, 4.4 percent of its 815 fF at typical.
+
+Fix: none in the design, as the plan asks. The arrays stay centred on the extraction, so the silicon can
+be expected to run about 2 percent fast at every code, which the 3-bit trim absorbs. The datasheet lists
+this among its open items.
