@@ -570,3 +570,23 @@ former deck. The difference comes from vtoi's gate, which now loads the op-amp s
 drawn block gives 80.9, 82.1 and 79.9 degrees. Removing the extracted capacitance of s alone brings tt
 back to 84.6 degrees, and removing all of it to 88.3 degrees, so the loss is the bottom-plate and
 wiring capacitance of the summing node and its neighbours.
+
+
+q_servo settles a 48 mV offset too slowly
+-----------------------------------------
+
+The q_servo row of loop_bias (benches/q_servo.sp, a 48 mV offset step under the 50 mV, 1 MHz tone
+against the 16 kohm plant, with a 0.3125 uA bench bias) settles within 10 percent of the step in 101,
+107 and 98 us at tt, slow_cold and fast_hot on the drawn block, against at most 80 us. The schematic
+takes 94, 97 and 93 us. The residual is -0.55, -0.52 and -0.85 mV, well within its 10 mV.
+
+Cause: the crossover is 4.7 kHz about balance, but the 3 uA that cancels 48 mV takes the output pair
+to about 70 percent of its 4.4 uA range, where its transconductance is lower. With the offset held at
+48 mV (q_servo_loop with Vos at 48 mV dc, schematic), the crossover is 3.9, 4.0 and 3.6 kHz, so the
+last part of the step settles with a time constant near 42 us. The drawn block adds about 0.2 pF to
+vint, most of it to vmid, against the 3.6 pF integrator, which makes it 5 to 10 percent slower still.
+
+Fix: open. A crossover near 5 kHz at the held point, about 6 kHz about balance, would settle within
+80 us and stay below the 10 kHz bound. q_servo's bias follows bias_cgm in the whole circuit, where the
+crossover falls to about 3 kHz at slow_cold (see the start-up entry above), so the fix must hold there
+too.
