@@ -650,3 +650,20 @@ Fix: open. A crossover near 5 kHz at the held point, about 6 kHz about balance, 
 80 us and stay below the 10 kHz bound. q_servo's bias follows bias_cgm in the whole circuit, where the
 crossover falls to about 3 kHz at slow_cold (see the start-up entry above), so the fix must hold there
 too.
+
+Attempts on the q_servo_settle_drawn row, each the row's bench on the schematic at the three corners:
+
+#. Three integrator units instead of four: the crossover about balance rose from 4.7 to 5.5 kHz, and
+   the step settled in 80, 84 and 80 us. The drawn block would add its 5 to 10 percent on top.
+#. Three integrator units and ten-finger output tails in place of seven: the output pair holds the 3 uA
+   at 48 percent of its range instead of 70, the crossover rose to 6.0 kHz, and the step settled in
+   71, 75 and 69 us. It is not taken, because the wider range of about 6 uA (100 mV of out_q) changes
+   the wind-up margin of the clipped start-up, and the whole circuit has not been run with it.
+
+The row's bench feeds an ideal 0.3125 uA at every corner. In the whole circuit ib follows bias_cgm, 0.69
+times the typical current at slow_cold and 1.65 times at fast_hot, and the sense pair's weak-inversion
+gm follows it, so the crossover spreads by about 2.4 times over the corners. Keeping it at or below 10 kHz
+at fast_hot leaves about 4 kHz about balance at slow_cold, where a first-order loop needs about 90 us for
+the 48 mV step. A crossover that holds over the corners needs the sense pair's gm set by a resistor
+rather than by ib, which is a change of the block and of the amplitude loop's start-up, so the row
+stays pending with its figure.
