@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from pohquadtone import bench  # noqa: E402
 
@@ -20,7 +21,7 @@ OFF_AMPS = 1e-9
 ROLES = {
     "cap_array": [(r"xm(s|t)\d_\d|xmi[pn]\d", "switch")],
     "vtoi": [(r"xnpass|xnoff|xinv[pn]", "switch")],
-    "bias_cgm": [(r"xmst|xmi[12][pn]|xmk2?|xms", "start-up and sense")],
+    "bias_cgm": [(r"xmst|xmi[12][pn]|xmk\d?|xms", "start-up and sense")],
     "ag_gm": [(r"xmb[23][b-d]", "series stack")],
     "ag_gm2": [(r"xmb[23][b-d]", "series stack")],
     "agc_error": [(r"xmi[67]", "series stack"), (r"xmf(7|13)", "dead-zone threshold")],
@@ -31,7 +32,7 @@ ROLES = {
 
 
 def subcircuits(text):
-    """Subcircuit bodies by name: (ports, instance lines)."""
+    """Subcircuit bodies by name, and their ports under NAME:ports."""
     cells, name = {}, None
     for line in text.splitlines():
         words = line.split()
@@ -41,6 +42,7 @@ def subcircuits(text):
         if keyword == ".subckt":
             name = words[1].lower()
             cells[name] = []
+            cells[name + ":ports"] = [word.lower() for word in words[2:] if "=" not in word]
         elif keyword == ".ends":
             name = None
         elif name and keyword.startswith("x"):
@@ -48,8 +50,13 @@ def subcircuits(text):
     return cells
 
 
-def mosfets(cells, cell, path):
-    """Every kit MOSFET below `cell`, as (path, cell, instance, model, W, L)."""
+def mosfets(cells, cell, path, drawn=None):
+    """Every kit MOSFET below `cell`, as (path, cell, instance, model, W, L).
+
+    An extracted cell is flat with its devices renumbered, so each device takes the cell and instance
+    of its schematic device, found by model, gate, body, drain and source nets and L.
+    """
+    drawn = drawn if drawn is not None else {}
     found = []
     for words in cells.get(cell, []):
         plain = [word for word in words if "=" not in word]
@@ -57,17 +64,58 @@ def mosfets(cells, cell, path):
         instance = words[0].lower()
         if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", model):
             sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
-            found.append((f"{path}.{instance}", cell, instance, model, sizes.get("w", "?"), sizes.get("l", "?")))
+            owner, name = cell, instance
+            schematic = drawn.get(cell)
+            if schematic is not None and instance not in schematic["names"]:
+                drain, gate, source, body = (net.lower() for net in plain[1:5])
+                key = (model, gate, body, frozenset((drain, source)), float(sizes.get("l", "nan")))
+                if drain == gate == source == body:
+                    owner, name = "dummy", instance
+                else:
+                    owner, name = schematic["devices"].get(key, ("unmatched", instance))
+            found.append((f"{path}.{instance}", owner, name, model, sizes.get("w", "?"), sizes.get("l", "?")))
         elif model in cells:
-            found += mosfets(cells, model, f"{path}.{instance}")
+            found += mosfets(cells, model, f"{path}.{instance}", drawn)
     return found
+
+
+def schematic_devices(cells, cell, prefix="", nets=None):
+    """Flatten a schematic cell's MOSFETs: key (model, gate, body, drain and source, L) to (cell, instance)."""
+    devices = {}
+    for words in cells.get(cell, []):
+        plain = [word for word in words if "=" not in word]
+        model = plain[-1].lower()
+        instance = words[0].lower()
+        local = [(nets or {}).get(net.lower(), prefix + net.lower()) for net in plain[1:-1]]
+        if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", model):
+            sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            drain, gate, source, body = local[:4]
+            devices.setdefault((model, gate, body, frozenset((drain, source)), float(sizes.get("l", "nan"))),
+                               (cell, instance))
+        elif model in cells:
+            mapping = dict(zip(cells[model + ":ports"], local))
+            devices.update(schematic_devices(cells, model, f"{prefix}{instance}_", mapping))
+    return devices
+
+
+def drawn_cells(cells):
+    """The cells whose netlist differs from their schematic, with their schematic devices."""
+    schematic = subcircuits("\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))))
+    drawn = {}
+    for cell, body in schematic.items():
+        if cell.endswith(":ports") or cell not in cells:
+            continue
+        names = {words[0].lower() for words in body}
+        if {words[0].lower() for words in cells[cell]} != names:
+            drawn[cell] = {"names": names, "devices": schematic_devices(schematic, cell)}
+    return drawn
 
 
 def main():
     environment = bench.Environment.from_signoff()
     text = environment.netlist.read_text() + "\n" + bench.TOP.read_text()
     cells = subcircuits(text)
-    devices = mosfets(cells, "pohquadtone", "xdut")
+    devices = mosfets(cells, "pohquadtone", "xdut", drawn_cells(cells))
     if not devices:
         raise bench.BenchError("no MOSFET found below pohquadtone")
     print(f"headroom: {len(devices)} MOSFETs; searching the code at 27 C and 1.8 V")
@@ -91,7 +139,9 @@ def main():
         margin = 1e3 * (vds - vdsat)
         worst = int(np.argmin(margin))
         roles = [role for pattern, role in ROLES.get(cell, []) if re.fullmatch(pattern, instance)]
-        if roles:
+        if cell in ("dummy", "unmatched"):
+            role = cell
+        elif roles:
             role = roles[0]
         elif current.max() < OFF_AMPS:
             role = "off"
@@ -108,6 +158,10 @@ def main():
     print(f"{'margin mV':>9} {'device':44} {'model':12} {'W':>5} {'L':>5} {'VDS':>6} {'VDSAT':>6} {'ID uA':>7} role")
     for row in rows:
         print(f"{row[0]:9.1f} {row[1]:44} {row[2]:12} {row[3]:>5} {row[4]:>5} {row[5]:6.0f} {row[6]:6.0f} {row[7]:7.3f} {row[8]}")
+    # A device of a block that matches no schematic device could hide a short margin, so it stops the bench.
+    strays = [row[1] for row in rows if row[8] == "unmatched" and not row[1].startswith("xdut.xcore.")]
+    if strays:
+        raise bench.BenchError(f"no schematic device for {', '.join(strays)}")
     analog = [row for row in rows if row[8] == "analog"]
     if not analog:
         raise bench.BenchError("no conducting analog MOSFET found")

@@ -5,10 +5,14 @@ The architecture was reviewed twice before any circuit existed, by reading and h
 first review gave findings R1 to R10, which were folded into the architecture before the first cut. The
 second gave cases C1 and C2, which were checked on the first cut. The first whole circuit was then
 reviewed by rerunning it at states and corners that its sign-off did not reach, which gave findings D1
-to D9, and the amended plan was reviewed by hand calculation, which gave P1 to P5. Each finding below
-names its failing case, its severity, the fix that was taken and the test or run that covers it. A run
-marked "corners" needs the slow_cold and fast_hot corners of the sign-off configuration as well as tt.
-Runs named "whole run" are ``signoff run signoff/pohquadtone.toml`` on the extracted core.
+to D9, and the amended plan was reviewed by hand calculation, which gave P1 to P5. The drawn core, the
+model and the datasheet were reviewed by rerunning their sign-off and the trim testbench at the
+crossings, which gave E1 to E8, and the plan for drawing every block by hand calculation, which gave
+G1 to G3. E7, E8, G1 and G2 belong to the enable and the top, which are not built yet, so they are not
+listed here. Each finding below names its failing case, its severity, the fix that was taken and the
+test or run that covers it. A run marked "corners" needs the slow_cold and fast_hot corners of the
+sign-off configuration as well as tt. Runs named "whole run" are ``signoff run
+signoff/pohquadtone.toml`` on the merged extractions of every drawn block.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +54,9 @@ Runs named "whole run" are ``signoff run signoff/pohquadtone.toml`` on the extra
    * - R5
      - gmA's gm expansion at gm/ID 15 to 18 puts a right-half-plane envelope pole near the crossover.
      - serious
-     - gmA runs at gm/ID 12 or below with res_high_po degeneration between split tails.
+     - gmA has res_high_po degeneration between split tails, so its gm compresses slightly at 50 mV
+       peak (0.998 and 0.996 of its small-signal value) instead of expanding. Its pair runs at gm/ID
+       16.2, 19.6 and 12.6 at tt, slow_cold and fast_hot, not at 12 or below as first planned.
      - ag_gm_dc block bench (gm against differential input), osc.t_start_us at slow_cold, and the
        vref_step bench (a 5 mV step of vref_amp after lock) with its row agc_step (corners).
    * - R6
@@ -182,3 +188,48 @@ Runs named "whole run" are ``signoff run signoff/pohquadtone.toml`` on the extra
      - The core bench searches ib_c for 0.5 to 2 percent growth a cycle, fits the growth on the same
        cycles and adds atan(sigma/omega) to the measured lag.
      - core bench and its row core_phase on the extraction (qosc_core run).
+   * - E1
+     - At ff with high R and C, -20 °C and 1.98 V, bias_cgm's start-up device stayed on with 427 nA and
+       regulated the reference 27 percent high, and the trim testbench held 1.039 MHz at code 0 against
+       its search run at 0.954 MHz, a drift of +8.9 percent.
+     - serious
+     - The level sense XMS is a copy of the reference branch (W 32), and the sink is three W 0.5 devices
+       of L 20, 20 and 10 in series. The sink draws 0.42 of XMS's current at that crossing and 0.042 at
+       ss with low R and C, 85 °C and 1.62 V. The start-up device's settled current fell from 59,790 to
+       0.19 ppm of the reference there, and the trim testbench holds 0.949 MHz at code 0, -0.54 percent
+       from its search run. The false comment beside the sink is gone.
+     - bias_start.startup_ppm and its row bias_startup_off (at most 500 ppm, corners at -20 and 85 °C,
+       1.62 and 1.98 V, whole run); bias_start and trim at ff_passives_high (make crossings).
+   * - E3
+     - CI took 44 minutes, and the extracted core ran finger by finger, 428 MOSFETs.
+     - serious
+     - Every configuration simulates Magic's extraction with parallel fingers merged by
+       layout/merge_fingers.py (signoff's ``extracted`` key), one device of the finger's width with m
+       set to the count. A merged device of the summed width with nf set ran 0.4 percent fast at
+       slow_cold, because the kit's corner shifts then follow the wide device. The osc testbench gives
+       the same figures on both netlists at tt and slow_cold in 73 and 82 s against 247 and 226 s. A
+       10 ns maximum step moved the frequency by 0.1 percent and trapezoidal integration by 0.26
+       percent, so neither is taken. The code search skips a neighbour code that its prediction shows
+       cannot win.
+     - The comparison in the datasheet's verification section; CI's wall time.
+   * - E5
+     - Magic adds a plate-to-plate capacitance of about 36 fF to every 20 µm MIM unit, which the arrays
+       were recentred against.
+     - open question
+     - One unit of 10, 20 and 30 µm extracted alone fits 84.3 aF/µm² of area and 0.106 fF/µm of
+       perimeter. The area term is metal 4 over metal 3 where the capm plate screens it, so Magic counts
+       the unit twice, 4.4 percent of its capacitance. The design is kept, and the datasheet lists the
+       expected 2 percent fast silicon among its open items.
+     - The one-unit extractions recorded in the design failure notes.
+   * - E6
+     - R5's record named the wrong gm/ID, design/size_peak_det.py sized 48-unit loads where the netlist
+       has 40 and counted a pair's offset differently from design/size_q_servo.py, and bias_ok rises
+       before the bias settles on a slow supply ramp.
+     - minor
+     - size_peak_det.py checks its roles, loads, degeneration, replica and hold against the netlist and
+       stops on a difference. Every sizing script takes a pair's offset as the square root of two times
+       the kit's per-device coefficient (design/gmid.py), which size_q_servo.py lacked. R5's concern is
+       the compression of gmA's gm at 50 mV peak (0.998 and 0.996 of its small-signal value), with the
+       pair at gm/ID 16.2, 19.6 and 12.6 at tt, slow_cold and fast_hot. make crossings starts the whole
+       circuit from a 200 µs supply ramp.
+     - tests/test_sizing.py (make test); slow_ramp at the corners and crossings (make crossings).
