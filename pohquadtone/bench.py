@@ -21,6 +21,10 @@ SEARCH_TEMP = 27.0
 SEARCH_VDD = 1.8
 SEARCH_STOP_US = 30.0
 SEARCH_CYCLES = 8
+# fixed capacitance of each array beside its 8 + code units, in units, and the largest error of the
+# frequency that the 1/C law then predicts one code away (code search runs on the extraction)
+ARRAY_PARASITIC_UNITS = 2.2
+PREDICTION_ERROR = 0.015
 RAMP_US = 1.0
 MAX_STEP_NS = 5.0
 
@@ -161,6 +165,11 @@ def search_target_mhz():
     return TARGET_MHZ / (1 + (HELD_DRIFT_LOW + HELD_DRIFT_HIGH) / 2)
 
 
+def predicted(frequency, code, other):
+    """Frequency at another code from f following 1/C, with C = (8 + code + ARRAY_PARASITIC_UNITS) units."""
+    return frequency * (8 + code + ARRAY_PARASITIC_UNITS) / (8 + other + ARRAY_PARASITIC_UNITS)
+
+
 def search_code(environment, report=print):
     """Choose the code whose held window is centred on 1.00 MHz; returns (code, frequencies by code in MHz)."""
     target = search_target_mhz()
@@ -168,27 +177,35 @@ def search_code(environment, report=print):
 
     def measure_code(code):
         if code not in measured:
-            measured[code] = short_frequency(environment, code, SEARCH_VDD, SEARCH_TEMP, f"search_code{code}")
-            report(f"search: code {code} runs at {measured[code] / 1e6:.4f} MHz")
+            measured[code] = short_frequency(environment, code, SEARCH_VDD, SEARCH_TEMP, f"search_code{code}") / 1e6
+            report(f"search: code {code} runs at {measured[code]:.4f} MHz")
         return measured[code]
 
-    # predict from the typical code, since f follows 1/C and C = (8 + code) units
-    typical = measure_code(TYPICAL_CODE) / 1e6
-    guess = min(7, max(0, round((8 + TYPICAL_CODE) * typical / target - 8)))
+    def error(frequency):
+        return abs(frequency - target) / target
+
+    # predict from the typical code
+    typical = measure_code(TYPICAL_CODE)
+    guess = min(7, max(0, round((8 + TYPICAL_CODE + ARRAY_PARASITIC_UNITS) * typical / target
+                                - 8 - ARRAY_PARASITIC_UNITS)))
     measure_code(guess)
 
-    # step towards the target until the error changes sign or the code runs out
+    # Step towards the target until the error grows or the code runs out. A neighbour is skipped when
+    # its predicted frequency lies further from the target than the best code by more than the
+    # prediction's own error.
     while True:
-        best = min(measured, key=lambda code: abs(measured[code] / 1e6 - target))
-        step = 1 if measured[best] / 1e6 > target else -1
+        best = min(measured, key=lambda code: error(measured[code]))
+        step = 1 if measured[best] > target else -1
         neighbour = best + step
         if not 0 <= neighbour <= 7 or neighbour in measured or len(measured) >= 4:
             break
-        measure_code(neighbour)
-        if abs(measured[neighbour] / 1e6 - target) >= abs(measured[best] / 1e6 - target):
+        if error(predicted(measured[best], best, neighbour)) > error(measured[best]) + PREDICTION_ERROR:
             break
-    best = min(measured, key=lambda code: abs(measured[code] / 1e6 - target))
-    return best, {code: value / 1e6 for code, value in measured.items()}
+        measure_code(neighbour)
+        if error(measured[neighbour]) >= error(measured[best]):
+            break
+    best = min(measured, key=lambda code: error(measured[code]))
+    return best, dict(measured)
 
 
 def print_figures(figures):

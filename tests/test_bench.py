@@ -36,6 +36,18 @@ def test_search_picks_the_nearest_code(monkeypatch, typical_mhz):
     assert set(measured) == set(runs)
 
 
+@pytest.mark.parametrize("typical_mhz, count", [(0.9811, 1), (0.7710, 2), (1.2991, 2)])
+def test_search_skips_neighbours_that_cannot_win(monkeypatch, typical_mhz, count):
+    # the extracted arrays, with their fixed parasitic, at the three corners
+    units = 8 + bench.ARRAY_PARASITIC_UNITS
+    frequencies = {code: typical_mhz * (units + bench.TYPICAL_CODE) / (units + code) for code in range(8)}
+    short_frequency, runs = fake_oscillator(frequencies)
+    monkeypatch.setattr(bench, "short_frequency", short_frequency)
+    code, _ = bench.search_code(None, report=print)
+    assert code == min(frequencies, key=lambda candidate: abs(frequencies[candidate] - bench.search_target_mhz()))
+    assert len(runs) == count
+
+
 def test_search_corrects_a_wrong_prediction(monkeypatch):
     # the real array departs from 1/C, so the predicted code is one off
     frequencies = {0: 1.40, 1: 1.24, 2: 1.13, 3: 1.06, 4: 1.01, 5: 0.97, 6: 0.92, 7: 0.88}
