@@ -51,12 +51,17 @@ def merge(lines):
     """Return the lines with each group of parallel fingers replaced by one multi-finger device."""
     groups = {}
     order = []
+    dummies = 0
     for index, line in enumerate(lines):
         parsed = parse_mosfet(line)
         if parsed is None:
             order.append(("line", line))
             continue
         name, (drain, gate, source, body), model, params = parsed
+        # drop dummies, whose four terminals share one net and carry nothing
+        if drain == gate == source == body:
+            dummies += 1
+            continue
         if "m" in params or "mult" in params:
             raise ValueError(f"a multiplier is not merged: {line}")
         extra = tuple(sorted((key, value) for key, value in params.items() if key not in JUNCTION_KEYS))
@@ -88,7 +93,7 @@ def merge(lines):
         if count > 1:
             params.append(f"m={count}")
         merged.append(f"{group['name']} {drain} {gate} {source} {body} {model} {' '.join(params)}")
-    return merged, len(groups), sum(group["fingers"] for group in groups.values())
+    return merged, len(groups), sum(group["fingers"] for group in groups.values()), dummies
 
 
 def main():
@@ -101,15 +106,15 @@ def main():
     if not re.search(r"^\.subckt", text, flags=re.M | re.I):
         sys.exit(f"merge_fingers: no subcircuit in {arguments.extracted}")
     try:
-        lines, devices, fingers = merge(logical_lines(text))
+        lines, devices, fingers, dummies = merge(logical_lines(text))
     except ValueError as error:
         sys.exit(f"merge_fingers: {error}")
     capacitors = sum(1 for line in lines if line[:1] in "Cc")
     arguments.merged.parent.mkdir(parents=True, exist_ok=True)
     arguments.merged.write_text(f"* {arguments.merged.stem}, Magic's extraction with parallel fingers merged by "
                                 f"layout/merge_fingers.py\n" + "\n".join(lines) + "\n")
-    print(f"merge_fingers: {arguments.extracted} {fingers} fingers into {devices} MOSFETs, "
-          f"{capacitors} capacitors kept, wrote {arguments.merged}")
+    print(f"merge_fingers: {arguments.extracted} {fingers} fingers into {devices} MOSFETs, {dummies} dummies "
+          f"dropped, {capacitors} capacitors kept, wrote {arguments.merged}")
 
 
 if __name__ == "__main__":

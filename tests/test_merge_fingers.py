@@ -25,8 +25,8 @@ def devices(lines):
 
 
 def test_parallel_fingers_merge_with_their_junctions():
-    lines, count, fingers = merge_fingers.merge(merge_fingers.logical_lines(CASE.read_text()))
-    assert (count, fingers) == (3, 4)
+    lines, count, fingers, dummies = merge_fingers.merge(merge_fingers.logical_lines(CASE.read_text()))
+    assert (count, fingers, dummies) == (3, 4, 1)
     merged = devices(lines)
     # X1 is X0 turned round, so its source areas join X0's drain net d1
     pair = merged[("d1", "g1", "s", "vss")]
@@ -36,7 +36,7 @@ def test_parallel_fingers_merge_with_their_junctions():
 
 
 def test_other_lengths_resistors_and_capacitors_stay():
-    lines, _, _ = merge_fingers.merge(merge_fingers.logical_lines(CASE.read_text()))
+    lines, _, _, _ = merge_fingers.merge(merge_fingers.logical_lines(CASE.read_text()))
     lengths = sorted(float(merge_fingers.parse_mosfet(line)[3]["l"]) for line in lines
                      if merge_fingers.parse_mosfet(line) and " d2 " in line)
     assert lengths == [1.0, 2.0]
@@ -46,7 +46,7 @@ def test_other_lengths_resistors_and_capacitors_stay():
 
 def test_fingers_of_other_widths_stay_apart():
     text = ".subckt a d g s b\nX0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1\nX1 d g s b sky130_fd_pr__nfet_01v8 w=2 l=1\n.ends\n"
-    lines, count, fingers = merge_fingers.merge(merge_fingers.logical_lines(text))
+    lines, count, fingers, _ = merge_fingers.merge(merge_fingers.logical_lines(text))
     assert (count, fingers) == (2, 2)
 
 
