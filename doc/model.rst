@@ -73,10 +73,15 @@ core            extracted qosc_core at code 0 with z, x and w held at   C_z0, C_
                 vmid, peak_det and q_servo on x and w, 0.1 pF loads;    F_B2, F_C, g_z, g_x, G_C, the hold levels
                 AC at 1 MHz, DC sweeps of ±150 mV, gmC bias sweep,      H_k, v_rep, the servo currents, and the
                 and AC again at code 1                                  unit capacitances
-loop            vtoi, agc_amp's error stage and PI network, and R1,     I_vtoi, I_s, I_m, R_z, C_i, C_r, C_servo
-                each alone                                              and R1
+loop            vtoi, agc_amp's error stage and PI network              I_vtoi, I_s, I_m, R_z, C_i, C_r, C_servo
+                (schematic), and R1, each alone                         and R1
 detector        peak_det on a 1 MHz sine stepped 50, 40, 60 and 30 mV   D, and nU_T fitted to the 50 mV level
 ==============  ======================================================  =========================================
+
+agc_amp is drawn as one flat cell, so its error stage and PI network cannot be run alone on its
+extraction. The loop deck takes them from agc_amp's schematic instead (renamed so that they stand
+beside the extracted cell), with every other block of that deck from the extraction. The error stage's
+currents and the PI network's R and C set the loop's dynamics and hardly the frequency.
 
 The lags come from the phase of each transfer at 1 MHz. gmC's lag and C_w are split from the real and
 imaginary parts of the w node's admittance. The core deck takes about 2.5 minutes of one core and the

@@ -66,6 +66,26 @@ Vmid vmid 0 {half}
 Vref vref_amp 0 {half + 0.05}"""
 
 
+AGC_SCHEMATIC = Path(__file__).resolve().parent.parent / "cells" / "agc_amp.spice"
+AGC_PARTS = ("agc_r8", "agc_r6", "agc_bias", "agc_error", "agc_ref", "agc_pi")
+
+
+def _agc_parts():
+    """agc_amp's inner subcircuits from its schematic, renamed so they stand beside any netlist of agc_amp.
+
+    The drawn agc_amp is one flat extraction, so its error stage and PI network cannot be run alone.
+    """
+    text = AGC_SCHEMATIC.read_text()
+    parts = []
+    for name in AGC_PARTS:
+        found = re.search(rf"^\.subckt {name} .*?^\.ends[^\n]*$", text, re.M | re.S)
+        if found is None:
+            raise CharacterisationError(f"{AGC_SCHEMATIC} holds no subcircuit {name}")
+        parts.append(found.group(0))
+    joined = "\n\n".join(parts)
+    return re.sub(rf"\b({'|'.join(AGC_PARTS)})\b", r"schematic_\1", joined)
+
+
 def _bias_with_loads():
     """bias_cgm with copies of the core's bias diodes on ib_a and ib_b."""
     return "\n".join(["Xbias ib_a ib_b ib_lo ib_det ib_amp ib_servo bias_ok vdd 0 bias_cgm",
@@ -153,17 +173,20 @@ Vmeter_cv ib_cv ib_cv_load 0
 {_nfet("XLDA", "ib_cv_load", "ib_cv_load", "0")}
 {_nfet("XLDB", "ib_cv_load", "ib_cv_load", "0")}
 
+* agc_amp's error stage and PI network from its schematic
+{_agc_parts()}
+
 * error stage with s held at the summing reference and m at mid-supply
-Xagcbias ib_amp vdd 0 agc_bias
-Xagcref sref ib_amp vdd 0 agc_ref
+Xagcbias ib_amp vdd 0 schematic_agc_bias
+Xagcref sref ib_amp vdd 0 schematic_agc_ref
 Einp inp_base 0 vrep 0 1
 Verr inp inp_base DC 0
-Xerror inp vrep s_hold m_hold ib_amp vdd 0 agc_error
+Xerror inp vrep s_hold m_hold ib_amp vdd 0 schematic_agc_error
 Es s_hold 0 sref 0 1
 Vm m_hold 0 {half}
 
 * PI network alone
-Xpi pi_out pi_s pi_m 0 agc_pi
+Xpi pi_out pi_s pi_m 0 schematic_agc_pi
 Vpo pi_out 0 DC {half} AC 0
 Vpm pi_m 0 DC {half} AC 0
 Vps pi_s 0 DC {half} AC 0
