@@ -36,13 +36,17 @@ blocks:
 		done; \
 	done
 
+# run every crossing even where one misses a row, and fail at the end if any did
 crossings: layout
+	@status=0; \
 	signoff sim benches/crossings.toml osc opamp_loop bias_start ag_gm_op --samples 0 --out build/crossings \
-		--corner slow_cold_high_vdd,fast_hot_low_vdd,ss_passives_low,ff_passives_high -j 4
+		--corner slow_cold_high_vdd,fast_hot_low_vdd,ss_passives_low,ff_passives_high -j 4 || status=1; \
 	signoff sim benches/crossings.toml trim --out build/crossings_trim --corner ss_passives_low,ff_passives_high \
-		--at temp=-20,85 --at vdd=1.62,1.98 -j 4
+		--at temp=-20,85 --at vdd=1.62,1.98 -j 4 || status=1; \
 	signoff sim benches/crossings.toml slow_ramp --out build/crossings_ramp \
-		--corner tt,slow_cold,fast_hot,slow_cold_high_vdd,fast_hot_low_vdd,ss_passives_low,ff_passives_high -j 4
+		--corner tt,slow_cold,fast_hot,slow_cold_high_vdd,fast_hot_low_vdd,ss_passives_low,ff_passives_high \
+		-j 4 || status=1; \
+	exit $$status
 
 headroom: layout
 	signoff sim benches/crossings.toml headroom --corner slow_cold --schematic --out build/headroom

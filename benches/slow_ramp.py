@@ -21,9 +21,13 @@ def main():
     run = bench.Run(name="slow_ramp", code=CODE, vdd=environment.vdd, temp=environment.temp, stop_us=STOP_US,
                     ramp_us=RAMP_US)
     waves = bench.simulate(environment, run)
-    figures = measure.oscillator_figures(waves["out_i"], waves["out_q"], cycles=20)
-    # count start-up from the end of the ramp, where the supply reaches its level
-    figures["t_start_after_ramp_us"] = figures.get("t_start_us", float("nan")) - RAMP_US
+
+    # Measure only past the ramp, because vmid follows the supply during it and would move the level
+    # at which the cycles are cut. Start-up then counts from the end of the ramp.
+    after = {name: measure.Waveform(wave.time[wave.time >= RAMP_US * 1e-6], wave.value[wave.time >= RAMP_US * 1e-6])
+             for name, wave in waves.items()}
+    figures = measure.oscillator_figures(after["out_i"], after["out_q"], cycles=20, origin=RAMP_US * 1e-6)
+    figures["t_start_after_ramp_us"] = figures.pop("t_start_us", float("nan"))
     bench.print_figures(figures)
     return 0
 
