@@ -240,6 +240,48 @@ Attempts on the held_drift row, each the trim bench at tt unless named:
    from 2.25 to 1.00 percent at tt. It is not taken, because ag_gm is part of the drawn core and the
    added cascodes' headroom at slow_cold is not shown. Meeting the plan needs that change drawn and
    extracted, so the row stays pending.
+#. The shares measured again, and three changes in ag_gm and ag_gm2 that stack nothing under the pair,
+   on the schematic (below). The held window at tt went from -3.24 to +2.01 percent to -1.36 to +0.69
+   percent. It is not taken yet, because one of the changes puts the input pair in a p-well of its own,
+   which needs a deep n-well in the drawn core, and the core is not redrawn here.
+
+For the fourth attempt the span of f from 1.62 to 1.98 V was measured on the schematic qosc_core on bench
+bias currents (tt, 27 C, code 3, small cycles near zero growth, vmid at vdd/2 through 100 ohm), holding
+one cause at a time.
+
+=======================================================  ==========================
+case                                                     span of f, 1.62 to 1.98 V
+=======================================================  ==========================
+core, ideal ib_a and ib_b                                +2.50 percent
+ib_a and ib_b from bias_cgm                              +2.62 percent
+tails ideal, each a current source of ib/2               +2.15 percent
+p mirrors ideal                                          +1.55 percent
+input pair's bulk on its own source                      +1.65 percent
+tails and p mirrors ideal                                +1.13 percent
+tails, p mirrors and bulk all held                       +0.003 percent
+=======================================================  ==========================
+
+So the tails take 0.36 points, the p mirrors 0.95, the pair's body effect 0.86 and bias_cgm 0.12, while
+the node capacitances, the arrays and the resistors play no part. The L 0.5 output cascode let its source
+move 15 mV against the diode side, which moved the mirror ratio from 1.998 to 2.010, and the pair's
+threshold fell as vmid rose. The changes, in both cells:
+
+* The bias diodes M5A and M5B drain into a node d5, which a replica pair device holds about 70 mV under
+  the pair sources (XMR ib vmid d5 vss, nfet_01v8_lvt W 8 L 0.8 nf 4), so the tail ratio stays within
+  1.009 to 1.014 at every corner instead of 0.93 to 0.98. The cells gain a vmid pin.
+* M1 and M2 have their bulk on the degeneration's centre tap r3, in a p-well of their own on a deep
+  n-well at vdd.
+* The p cascodes are W 32 L 1 nf 8, and the units of the two cascode bias stacks W 0.42 L 0.65.
+
+On the schematic, the trim bench at tt gives -1.36 percent at -20 C and 1.62 V and +0.69 percent at 85 C
+and 1.98 V, and 0.46 percent of supply span at 27 C against 2.65. The replica with the longer cascodes but
+without the p-well reached only about -1.84 percent at -20 C and 1.62 V on the core bench. Headroom at
+slow_cold (make headroom) leaves every conducting device at least 56.7 mV above VDSAT, against 59.9 mV
+before. osc at tt gives 89.25 degrees, 0.071 percent THD on I and 269.6 uA. The crossings fast_hot_low_vdd,
+ss_passives_low and ff_passives_high already had core devices under 50 mV before the change and still
+do. The code search's target would move to the new window's centre, about -1.4 and +0.7 percent. The
+row stays pending until the core is redrawn with these changes, the isolated pairs inside a deep n-well
+and a vmid shield beside the array's top-plate traces, and its extraction confirms the window.
 
 Start-up past 80 us at slow_cold with the servo
 -----------------------------------------------
@@ -667,3 +709,18 @@ at fast_hot leaves about 4 kHz about balance at slow_cold, where a first-order l
 the 48 mV step. A crossover that holds over the corners needs the sense pair's gm set by a resistor
 rather than by ib, which is a change of the block and of the amplitude loop's start-up, so the row
 stays pending with its figure.
+
+Start-up past 80 us at ff with high R and C, cold and at high supply
+---------------------------------------------------------------------
+
+make crossings with every leaf drawn gives a start-up of 81.4 us at ff with high R and C, -20 C and
+1.98 V (code 0), against the 80 us of the start-up row, which is judged at the three corners only. The
+other three crossings start in 33.4 to 58.1 us.
+
+Cause: the start-up overshoot clips at about 1.18 Vpp at 1.98 V, and the envelope then falls from 160
+to 110 mVpp between 40 and 80 us at the detector's release rate. The constant-gm bias is lowest at this
+crossing (5.86 uA), where the start-up device had held it 27 percent higher before its repair, and the
+loop's release and integral rates follow that bias.
+
+Fix: open. It is listed here and in the datasheet's open items. The crossing is not a sign-off corner,
+and the slow-ramp start-up at the same crossing settles in 55.5 us after the end of a 200 us ramp.

@@ -136,17 +136,18 @@ The plot shows the tt run of the table: the whole record from the supply ramp, a
 
 You need ngspice (45 was used), Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A),
 Python 3 with NumPy, SciPy, Matplotlib, gdstk and pytest, and `signoff`, the project's sign-off tool, which
-must be on the PATH. The design has two sign-off configurations: signoff/qosc_core.toml (the drawn core
-alone, with DRC, LVS and extraction) and signoff/pohquadtone.toml (the whole circuit, simulated on the
-core's extraction). Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off.
+must be on the PATH. The design has three sign-off configurations: signoff/qosc_core.toml (the drawn core
+alone, with DRC, LVS and its own lag), signoff/loop_bias.toml (the five drawn leaves bias_cgm, peak_det,
+agc_amp, vtoi and q_servo, with DRC, LVS and one row on each alone) and signoff/pohquadtone.toml (the
+whole circuit). Every configuration simulates the merged extractions that `make layout` writes. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
 Two commands do all the work on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make sim` | draws the core, runs the oscillator at typical (code search, then 160 µs from the supply ramp), prints its figures and writes an I/Q plot to build/plots/iq_tt.png |
-| `make test` | runs the pytest cases, draws the core, runs `signoff run` whole on signoff/qosc_core.toml and then on signoff/pohquadtone.toml, and prints signoff/pending |
+| `make sim` | draws and extracts every block, runs the oscillator at typical (code search, then 160 µs from the supply ramp), prints its figures and writes an I/Q plot to build/plots/iq_tt.png |
+| `make test` | runs the pytest cases, draws and extracts every block, runs `signoff run` whole on signoff/qosc_core.toml, signoff/loop_bias.toml and signoff/pohquadtone.toml, and prints signoff/pending |
 
 `.ci/run` checks the tools, installs the Python packages from requirements.txt and calls `make test`.
 
