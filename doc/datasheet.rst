@@ -85,10 +85,10 @@ Electrical characteristics
 
 The table is written by doc/make_tables.py from one whole run of ``signoff run
 signoff/pohquadtone.toml`` and one of ``signoff run signoff/qosc_core.toml``. The Run column names the
-testbench and the configuration. In the Netlist column, "extracted core" means that qosc_core was
-simulated from its C-only Magic extraction and the other blocks from their schematics with estimated
-wire loads between blocks. "schematic" means that the testbench contains no qosc_core. "model" marks
-the Python model of the core and the amplitude loop. Min and Max cover the three corners and, where
+testbench and the configuration. In the Netlist column, "extracted" means that every block of the
+testbench was simulated from its C-only Magic extraction with parallel fingers merged, with estimated
+wire loads between blocks until the top is drawn. "model" marks the Python model of the core and the
+amplitude loop. Min and Max cover the three corners and, where
 the Over column says so, eight fixed-seed mismatch samples at each corner. Typ is tt without mismatch.
 A dash stands where tt itself is a sweep.
 
@@ -147,9 +147,32 @@ Curves
 
    qosc_core as drawn by layout/qosc_core.py. Drawn by layout/plot_layout.py.
 
-The drawn core passes its own sign-off (``signoff run signoff/qosc_core.toml``, verdict PASS) with
-zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match, and an area of
-83,606 µm².
+.. figure:: plots/leaves_layout.png
+   :width: 100%
+
+   bias_cgm, peak_det, agc_amp, vtoi and q_servo as drawn by their scripts in layout/, side by side at
+   one scale. Drawn by layout/plot_layout.py.
+
+Every block is drawn by a short gdstk script on Magic's device cells of the kit, and each passes DRC
+with zero errors in the KLayout deck and in Magic's full rules and matches its schematic in LVS
+(``signoff run signoff/qosc_core.toml`` and ``signoff run signoff/loop_bias.toml``). The areas are the
+lvs items' figures of those runs:
+
+=========  ===========  ==========================================================================
+Block      Area (µm²)   Matching drawn
+=========  ===========  ==========================================================================
+qosc_core  83,606       transconductor pairs and tails ABBA, C1 and C2 interleaved unit by unit
+bias_cgm   16,513       M1 inside M2's eight fingers, R_B in one row with dummies as R1, mirror
+                        outputs common-centroid with the reference branch
+peak_det   41,065       Q and reference pre-gain pairs and tails in one common-centroid group,
+                        followers with the replica, load strings in rows with dummies
+agc_amp    35,203       op-amp and error-stage pairs ABBA, Ci as one MIM array
+vtoi       9,344        degeneration units in one row with dummies, steering pair and output
+                        mirror common-centroid
+q_servo    13,907       sense pair and its cascodes ABBA, resistor strings with dummies
+=========  ===========  ==========================================================================
+
+The leaves add up to 116,032 µm² and the IP to 199,638 µm² before the top is drawn.
 
 Changes from the original circuit
 ---------------------------------
@@ -221,7 +244,10 @@ the state of vctl. Q first overshoots to about 1 Vpp and is then pulled down by 
 start-up plot). Wait for the start-up time in the table before you use the tones. agc_amp's
 integrator capacitor is shorted while bias_ok is low and for a further 1.6 µs (tt) after it rises, so
 a charge left on it by a supply dip is cleared before the loop runs. The row for the charged integrator
-(preset testbench) shows the start-up from that state.
+(preset testbench) shows the start-up from that state. From a 200 µs supply ramp the IP starts 23 to 40 µs
+after the end of the ramp at the three corners and 30 to 56 µs at the four crossings (slow_ramp
+testbench, ``make crossings``), although on such a ramp bias_ok rises and the integrator reset ends
+before the bias has settled.
 
 Choosing the code
 ~~~~~~~~~~~~~~~~~
@@ -232,7 +258,11 @@ near the expected one, and keep the code nearest the search target, 1.00 MHz div
 testbenches use a target of 1.0075 MHz, from a held drift of −2.9 to +1.4 percent at tt (constants in
 pohquadtone/bench.py), so that the window over temperature and supply is centred on 1.00 MHz. One code
 step moves the frequency by about 6 percent near code 7 and 9 percent near code 0 (code search runs in
-the frequency against code plot). You can change the code while the IP runs. The changeover switches
+the frequency against code plot). Where the passives and the transistors sit at opposite
+extremes, the search runs out of codes. At ff with high R and C the untrimmed frequency is 0.729 MHz,
+code 0 is chosen, and the held frequency spans 0.928 to 0.986 MHz over −20 to 85 °C and 1.62 to
+1.98 V. At ss with low R and C it is 1.350 MHz, code 7 is chosen, and the held frequency spans 0.995 to
+1.048 MHz (trim testbench, ``make crossings``). Both stay inside 0.92 to 1.08 MHz, with no code to spare. You can change the code while the IP runs. The changeover switches
 tie an off unit's bottom plate to its top plate, so a code change does not step z or x, and the
 amplitude recovers within the time in the table.
 
@@ -264,8 +294,9 @@ Behavioural model
 A Python model of the core and its amplitude loop (model/qosc.py) integrates the three node equations
 of z, x and w with each transconductor's cubic term and input lag, the loads on each node, the
 detector's holds with their attack and droop, agc_amp's PI network, vtoi's window and q_servo. Its
-parameters come from block runs at the same corner, on the extracted core and the loop blocks'
-schematics (model/characterise.py), and the code weights are the design's 1, 2 and 4 units. doc/model.rst
+parameters come from block runs at the same corner on the extractions (model/characterise.py),
+except agc_amp's error stage and PI network, which are taken from its schematic because the drawn cell
+is one flat extraction. The code weights are the design's 1, 2 and 4 units. doc/model.rst
 gives its equations and what it leaves out. The model testbench characterises the blocks, chooses the
 code on the model at 27 °C and 1.8 V, runs the model at the corner, and runs the transistors once at
 the same code. The model rows of the table come from it.
@@ -275,7 +306,9 @@ every code at each corner from −20 to 85 °C and 1.62 to 1.98 V (doc/model_tun
 frequency against code plot), a spectrum over 1000 settled cycles (doc/model_spectrum.csv, the spectrum
 plot), and a continuous process sweep in which transistors, res_high_po and MIM move one at a time
 through the kit's continuous corner parameters, each point trimmed by the code search and held over
-temperature and supply (doc/model_process.csv).
+temperature and supply (doc/model_process.csv). These three tables and the phase-noise estimate below were made on the
+design before the leaves were drawn and before bias_cgm's start-up repair, and they have not been rerun
+since.
 
 .. figure:: plots/model_process.png
    :width: 80%
@@ -297,18 +330,45 @@ it. The transconductors set it, and R1 adds under 1 percent. The 1/f³ region is
 Verification
 ------------
 
-Two sign-off configurations judge the IP, and only a run whose last line reads SIGNOFF PASS is signed
+Three sign-off configurations judge the IP, and only a run whose last line reads SIGNOFF PASS is signed
 off. ``signoff run signoff/qosc_core.toml`` judges the drawn core (DRC, LVS, extraction and the core's
-own lag). ``signoff run signoff/pohquadtone.toml`` runs every testbench of the table at the three corners,
-with eight mismatch samples where the rows ask for them, on the core's extraction. Three faults are
-planted in copies of the project and must be caught:
+own lag). ``signoff run signoff/loop_bias.toml`` judges the five drawn leaves (DRC, LVS, and one row on
+each of them alone: bias_cgm's start-up, agc_amp's phase margin, peak_det's error, vtoi's window and
+q_servo's settling and residual). ``signoff run signoff/pohquadtone.toml`` runs every testbench of the
+table at the three corners, with eight mismatch samples where the rows ask for them. Every
+configuration simulates the blocks' own extractions: ``make layout`` extracts each block with
+``signoff extract`` and merges the parallel fingers of Magic's netlist into one device of the finger's
+width with m set to their count (layout/merge_fingers.py), keeping every capacitor and dropping the
+dummies. signoff checks that each merged netlist matches its schematic.
+
+The merged netlist gives Magic's figures in a third of the time. Measured with the osc testbench (code
+search and 160 µs) when only the core was drawn, one thread each, with the extracted key cleared and set:
+
+=================  ==========================  ==========================
+Figure             tt, Magic / merged          slow_cold, Magic / merged
+=================  ==========================  ==========================
+Frequency          0.98845 / 0.98845 MHz       0.99384 / 0.99384 MHz
+Q amplitude        99.181 / 99.182 mVpp        99.556 / 99.556 mVpp
+Lag of Q behind I  88.869 / 88.869°            88.704 / 88.704°
+THD of I           0.10564 / 0.10565 %         0.18864 / 0.18864 %
+I over Q           −0.53382 / −0.53382 dB      −0.09366 / −0.09366 dB
+Supply current     267.29 / 267.29 µA          175.39 / 175.39 µA
+Run time           247 / 73 s                  226 / 82 s
+=================  ==========================  ==========================
+
+The core testbench gives 89.021° on both netlists at tt. A merged device of the summed width with nf
+set instead of m ran 0.4 percent fast at slow_cold, because the kit's corner shifts then follow the
+wide device (design failure notes). A 10 ns maximum step instead of 5 ns moved the frequency by 0.1
+percent and trapezoidal integration by 0.26 percent, so both stay at 5 ns and Gear.
+
+Three faults are planted in copies of the project and must be caught:
 
 ==============================================  ==================================  ======================
 Fault                                           Planted in                          Caught by
 ==============================================  ==================================  ======================
-one input unit of gmA drained into the M2 side  layout/qosc_core.py                 LVS (qosc_core)
+one input unit of gmA drained into the M2 side  layout/kit.py, drawn by make gds    LVS (qosc_core)
 the second unit of bit 1 shorted in both arrays cells/cap_array.spice and layout    model_freq
-bias_cgm's start-up device gated from okb       cells/bias_cgm.spice                bias_current
+bias_cgm's start-up device gated from okb       cells/bias_cgm.spice and layout     bias_current
 ==============================================  ==================================  ======================
 
 Open items

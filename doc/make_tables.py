@@ -19,7 +19,7 @@ TYPICAL = "tt"
 README_BEGIN = "<!-- characteristics begin: written by doc/make_tables.py -->"
 README_END = "<!-- characteristics end -->"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-EXTRACTED_MARK = "extracted by Magic"
+EXTRACTED_MARK = re.compile(r"^\* \w+, extracted by ", re.M)
 
 
 class TableError(ValueError):
@@ -160,14 +160,14 @@ def corner_of(where):
 
 
 def netlist_of(run, bench, where, fallback):
-    """Model, extracted core or schematic, from the cells that the run simulated."""
+    """Model, extracted or schematic, from the cells that the run simulated."""
     if bench == "model":
         return "model"
     folder = run / "spec" / bench / where_folder(where)
     cells = folder / "cells.spice"
     if cells.exists():
-        return "extracted core" if EXTRACTED_MARK in cells.read_text(errors="replace") else "schematic"
-    return {"layout": "extracted core"}.get(fallback, fallback or "schematic")
+        return "extracted" if EXTRACTED_MARK.search(cells.read_text(errors="replace")) else "schematic"
+    return {"layout": "extracted"}.get(fallback, fallback or "schematic")
 
 
 def where_folder(where):

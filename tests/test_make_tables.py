@@ -136,8 +136,12 @@ def test_lines_follow_the_configuration():
 def test_netlist_names(tmp_path):
     folder = tmp_path / "spec" / "osc" / "tt"
     folder.mkdir(parents=True)
-    (folder / "cells.spice").write_text("* qosc_core, extracted by Magic\n")
-    assert make_tables.netlist_of(tmp_path, "osc", "tt", "schematic") == "extracted core"
+    (folder / "cells.spice").write_text("* The cells of bench osc\n* qosc_core, extracted by the project\n* qosc_core\n")
+    schematic = tmp_path / "spec" / "opamp_loop" / "tt"
+    schematic.mkdir(parents=True)
+    (schematic / "cells.spice").write_text("* The cells of bench opamp_loop\n* agc_amp\n")
+    assert make_tables.netlist_of(tmp_path, "osc", "tt", "schematic") == "extracted"
+    assert make_tables.netlist_of(tmp_path, "opamp_loop", "tt", "schematic") == "schematic"
     assert make_tables.netlist_of(tmp_path, "bias_start", "tt", "schematic") == "schematic"
-    assert make_tables.netlist_of(tmp_path, "core", "tt", "layout") == "extracted core"
+    assert make_tables.netlist_of(tmp_path, "core", "tt", "layout") == "extracted"
     assert make_tables.netlist_of(tmp_path, "model", "tt", "schematic") == "model"
