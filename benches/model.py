@@ -2,6 +2,7 @@
 """Model bench: block characterisation, the model at the corner's code, one transistor run"""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -47,10 +48,14 @@ def main():
     corner = (environment.temp, environment.vdd)
     search = (bench.SEARCH_TEMP, bench.SEARCH_VDD)
 
-    # characterise at the search point, and at the corner when it differs
-    at_search = characterise.characterise(environment.header, environment.netlist, folder, *search, "search")
-    at_corner = at_search if corner == search else \
-        characterise.characterise(environment.header, environment.netlist, folder, *corner, "corner")
+    # characterise at the search point, and at the corner when it differs, both at once
+    points = {"search": search} if corner == search else {"search": search, "corner": corner}
+    with ThreadPoolExecutor(max_workers=len(points)) as pool:
+        started = {label: pool.submit(characterise.characterise, environment.header, environment.netlist, folder,
+                                      *point, label) for label, point in points.items()}
+        parameters = {label: future.result() for label, future in started.items()}
+    at_search = parameters["search"]
+    at_corner = parameters.get("corner", at_search)
     code, _ = search_code(at_search)
     print(f"model: code {code} chosen at 27 C and 1.8 V")
 

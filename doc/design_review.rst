@@ -200,6 +200,15 @@ signoff/pohquadtone.toml`` on the merged extractions of every drawn block.
        from its search run. The false comment beside the sink is gone.
      - bias_start.startup_ppm and its row bias_startup_off (at most 500 ppm, corners at -20 and 85 °C,
        1.62 and 1.98 V, whole run); bias_start and trim at ff_passives_high (make crossings).
+   * - E2
+     - Passives against transistors push the untrimmed frequency from 0.72 to 1.37 MHz at code 3, and
+       the search stops at code 0 or 7 with no code to spare.
+     - moderate
+     - None beyond E1, as the review allows. With every block drawn, code 0 at ff with high R and C
+       holds 0.928 to 0.986 MHz and code 7 at ss with low R and C 0.995 to 1.048 MHz over -20 to 85 °C
+       and 1.62 to 1.98 V, inside 0.92 to 1.08 MHz. The datasheet states the range.
+     - trim at ff_passives_high and ss_passives_low at the four temperature and supply points (make
+       crossings).
    * - E3
      - CI took 44 minutes, and the extracted core ran finger by finger, 428 MOSFETs.
      - serious
@@ -212,6 +221,13 @@ signoff/pohquadtone.toml`` on the merged extractions of every drawn block.
        percent, so neither is taken. The code search skips a neighbour code that its prediction shows
        cannot win.
      - The comparison in the datasheet's verification section; CI's wall time.
+   * - E4
+     - Each top-plate trace of the capacitor array runs beside the other array's plates, 32 fF between
+       z and x, which shifts the lag by about -0.2° at code 3.
+     - minor
+     - Not drawn yet. The shield goes in with the next redraw of the core, which the held-code drift
+       (G3) needs for its isolated input pairs. The coupling stays at 32 fF until then.
+     - core_phase on the extraction (qosc_core run), after the redraw.
    * - E5
      - Magic adds a plate-to-plate capacitance of about 36 fF to every 20 µm MIM unit, which the arrays
        were recentred against.
@@ -233,3 +249,16 @@ signoff/pohquadtone.toml`` on the merged extractions of every drawn block.
        pair at gm/ID 16.2, 19.6 and 12.6 at tt, slow_cold and fast_hot. make crossings starts the whole
        circuit from a 200 µs supply ramp.
      - tests/test_sizing.py (make test); slow_ramp at the corners and crossings (make crossings).
+   * - G3
+     - A stacked cascode on ag_gm's tails needs 202 mV at the pair sources at slow_cold, where 0.115 to
+       0.15 V is left, and took only 1.25 points off the held window.
+     - serious
+     - The supply span of f was split on the schematic core: tails 0.36 points, p mirrors 0.95, the
+       input pair's body effect 0.86, bias_cgm 0.12, and nothing from the node capacitances. A replica
+       gated at vmid holds the bias diodes at the tails' own VDS, the pair sits in a p-well of its own
+       on the degeneration's centre tap, and the p cascodes are L 1. On the schematic the held window at
+       tt went from -3.24 to +2.01 percent to -1.36 to +0.69 percent, with every conducting device at
+       least 56.7 mV above VDSAT at slow_cold. It waits for the core to be redrawn with a deep n-well
+       under the pairs, so held_drift stays pending on the drawn core.
+     - trim at tt over -20 to 85 °C and 1.62 to 1.98 V on the schematic; make headroom at slow_cold and
+       the crossings; the row held_drift (pending) after the redraw.

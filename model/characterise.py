@@ -4,6 +4,7 @@ import cmath
 import math
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -379,8 +380,16 @@ def characterise(header, netlist, folder, temp, vdd, label, report=print, loop_f
     setting = SimpleNamespace(header=header, netlist=netlist)
     omega = 2 * math.pi * TEST_HZ
 
+    # start the three decks together, since none needs another's result
+    decks = {"core": core_deck(setting, temp, vdd)}
+    if loop_from is None:
+        decks.update(loop=loop_deck(setting, temp, vdd), detector=detector_deck(setting, temp, vdd))
     report(f"model: characterising the core and loop blocks at {temp} C, {vdd} V ({label})")
-    core_folder, output = run(folder, f"model_core_{label}", core_deck(setting, temp, vdd))
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        started = {name: pool.submit(run, folder, f"model_{name}_{label}", text) for name, text in decks.items()}
+        results = {name: future.result() for name, future in started.items()}
+
+    core_folder, output = results["core"]
     names = ["op_ib_a", "op_ib_b", "op_vrep", "op_vdet", "op_bias_ok", "op_ib_c", "op_iz", "op_ix", "op_iw"]
     for run_label, readings in (("w", ("iz", "ix", "iw")), ("x", ("iz", "ix", "iw")), ("z", ("iz", "ix", "iw")),
                                 ("code1_x", ("ix",)), ("code1_z", ("iz",))):
@@ -398,8 +407,8 @@ def characterise(header, netlist, folder, temp, vdd, label, report=print, loop_f
             error_s=loop_from.error_s, error_m=loop_from.error_m, r_z=loop_from.r_z, c_i=loop_from.c_i,
             c_r=loop_from.c_r, vtoi=loop_from.vtoi, c_servo=loop_from.c_servo, **core)
 
-    report(f"model: characterising vtoi, agc_amp's error stage and PI network, and R1 ({label})")
-    loop_folder, output = run(folder, f"model_loop_{label}", loop_deck(setting, temp, vdd))
+    report(f"model: reading vtoi, agc_amp's error stage and PI network, and R1 ({label})")
+    loop_folder, output = results["loop"]
     names = ["op_r1", "op_sref", "op_bias_ok"] + [f"{name}_{part}" for name in ("pi_m_pi_out", "pi_m_pi_s",
                                                                               "pi_out_pi_s") for part in ("re", "im")]
     loop_values = echoed(output, names)
@@ -414,8 +423,8 @@ def characterise(header, netlist, folder, temp, vdd, label, report=print, loop_f
     c_r = _admittance(loop_values, "pi_out", "pi_s").imag / omega
 
     # detector: droop and exponent from the stepped sine
-    report(f"model: characterising peak_det on a stepped 1 MHz sine ({label})")
-    detector_folder, _ = run(folder, f"model_detector_{label}", detector_deck(setting, temp, vdd))
+    report(f"model: reading peak_det on a stepped 1 MHz sine ({label})")
+    detector_folder, _ = results["detector"]
     levels, droop, _ = _detector_levels(detector_folder)
     n_ut = fit_hold_exponent(core["hold_1"], core["hold_2"], core["hold_shift"], core["vrep"], droop, levels)
 
