@@ -106,20 +106,20 @@ Curves
    :width: 80%
 
    I and Q about vmid at tt with code 3, the whole record from the supply ramp and the last five
-   cycles (osc testbench at tt, no mismatch, extracted core). Drawn by benches/plot_iq.py.
+   cycles (osc testbench at tt, no mismatch, every block extracted, CI run). Drawn by benches/plot_iq.py.
 
 .. figure:: plots/startup.png
    :width: 80%
 
    Peak-to-peak of Q in each cycle and vctl from the start of the supply ramp at the three corners
-   (osc testbench, no mismatch, extracted core). Dotted lines mark the start-up time of each corner
+   (osc testbench, no mismatch, every block extracted, CI run). Dotted lines mark the start-up time of each corner
    and the dashed line marks 80 µs. Drawn by doc/plot_curves.py.
 
 .. figure:: plots/freq_code.png
    :width: 80%
 
    Frequency against code at 27 °C and 1.8 V (code search runs of the osc and trim testbenches,
-   30 µs each, extracted core). Large points are the corners without mismatch and small points the
+   30 µs each, every block extracted, CI run). Large points are the corners without mismatch and small points the
    mismatch samples. Only the codes that the search visited are shown. The lines are the behavioural
    model at every code from doc/model_tuning.csv (``make model-tuning``, see doc/model.rst). The dashed
    line is the search target and the grey band the frequency limit. Drawn by doc/plot_curves.py.
@@ -128,7 +128,7 @@ Curves
    :width: 90%
 
    Frequency and Q amplitude at the held code against temperature at 1.62 V (squares) and 1.98 V
-   (circles), from the trim testbench (60 µs from the supply ramp, extracted core). Hollow points
+   (circles), from the trim testbench (60 µs from the supply ramp, every block extracted, CI run). Hollow points
    are records whose envelope was still moving by more than 1 percent over the last ten cycles, so
    their amplitude is not a settled figure. Diamonds are the settled amplitude of the osc testbench at
    each corner's own supply and temperature. Drawn by doc/plot_curves.py.
@@ -139,8 +139,8 @@ Curves
    Spectrum of I and Q at tt, code 3, 27 °C and 1.8 V. The lines are the behavioural model over 1000
    settled cycles with a Hann window, drawn as the highest bin in each 20 kHz band (``make
    model-spectrum``, doc/model_spectrum.csv). The points are the harmonics of the last 20 cycles of the
-   osc testbench on transistors (extracted core), whose numerical floor is about −110 dBc. Drawn by
-   doc/plot_curves.py.
+   osc testbench on transistors (extracted core), whose numerical floor is about −110 dBc. Both come
+   from the runs before the leaves were drawn. Drawn by doc/plot_curves.py.
 
 .. figure:: plots/qosc_core_layout.png
    :width: 70%
@@ -173,6 +173,23 @@ q_servo    13,907       sense pair and its cascodes ABBA, resistor strings with 
 =========  ===========  ==========================================================================
 
 The leaves add up to 116,032 µm² and the IP to 199,638 µm² before the top is drawn.
+
+Each leaf also has a row of its own in loop_bias, run on its merged extraction alone. From the whole
+run of ``signoff run signoff/loop_bias.toml`` in CI on a clean clone:
+
+============================================  ========  ==========  ========  ============
+Row                                           tt        slow_cold   fast_hot  Limit
+============================================  ========  ==========  ========  ============
+bias_cgm start-up after the ramp (µs)         1.42      1.56        1.55      ≤ 10
+agc_amp phase margin in its loop (°)          80.8      81.9        79.9      ≥ 60
+peak_det error referred to the Q peak (mV)    −0.14     −1.18       3.36      −4.5 to 4.5
+vtoi window floor (times ib_lo)               1.31      1.25        1.37      ≤ 1.6
+vtoi window ceiling (times ib_lo)             4.85      4.64        5.04      ≥ 4.4
+q_servo settling of a 48 mV step (µs)         101       107         98        36.6 to 80
+q_servo residual of out_q (mV)                −0.55     −0.52       −0.85     −10 to 10
+============================================  ========  ==========  ========  ============
+
+q_servo's settling misses its limit and stands in signoff/pending (see the open items).
 
 Changes from the original circuit
 ---------------------------------
@@ -270,7 +287,8 @@ Amplitude and vref_amp
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The Q amplitude is about 2·(vref_amp − vmid) peak-to-peak. A +5 mV step of vref_amp moved Q by 10.9,
-10.8 and 10.7 mVpp at tt, slow_cold and fast_hot (vref_step testbench, extracted core), so any error
+10.8 and 10.7 mVpp at tt, slow_cold and fast_hot (vref_step testbench, core extracted, run before the
+leaves were drawn), so any error
 in vref_amp − vmid reaches Q about twice over. Derive vref_amp from the same divider or reference as
 vmid, to avoid an offset between the two. The spread of the Q amplitude over the mismatch samples in
 the table comes mostly from the detector's own offsets, and it adds to your reference error. Only
@@ -363,30 +381,48 @@ percent and trapezoidal integration by 0.26 percent, so both stay at 5 ns and Ge
 
 Three faults are planted in copies of the project and must be caught:
 
-==============================================  ==================================  ======================
-Fault                                           Planted in                          Caught by
-==============================================  ==================================  ======================
-one input unit of gmA drained into the M2 side  layout/kit.py, drawn by make gds    LVS (qosc_core)
-the second unit of bit 1 shorted in both arrays cells/cap_array.spice and layout    model_freq
-bias_cgm's start-up device gated from okb       cells/bias_cgm.spice and layout     bias_current
-==============================================  ==================================  ======================
+================================================  ==================================  ======================
+Fault                                             Planted in                          Caught by
+================================================  ==================================  ======================
+one input unit of gmA drained into the M2 side    layout/kit.py, drawn by make gds    LVS (qosc_core)
+the second unit of bit 1 shorted in both arrays   cells/cap_array.spice and layout    model_freq
+bias_cgm's start-up device gated from okb         cells/bias_cgm.spice and layout     bias_current
+================================================  ==================================  ======================
 
 Open items
 ----------
 
-The whole-circuit run ends SIGNOFF OPEN, and one item stands in signoff/pending. The frequency at the
-held code moves −3.27 to +2.03 percent at tt over −20 to 85 °C and 1.62 to 1.98 V about its search run
-at 27 °C and 1.8 V, against the 1.5 percent of the frequency plan (row held_drift). The frequency limit
-itself is met at every corner, from 0.954 to 1.045 MHz. Most of the rest lies in the supply share of
-ag_gm's uncascoded tails, and cascoded tails that halved it in a copy of the cell need the drawn core
-redrawn.
+The whole-circuit run ends SIGNOFF OPEN and loop_bias SIGNOFF OPEN, with three items in
+signoff/pending. qosc_core gives SIGNOFF PASS.
+
+* held_drift. The frequency at the held code moves −3.24 to +2.09 percent at tt over −20 to 85 °C and
+  1.62 to 1.98 V about its search run at 27 °C and 1.8 V, against the 1.5 percent of the frequency
+  plan. The frequency limit itself is met at every corner, from 0.949 to 1.032 MHz. A fourth attempt
+  on the schematic (a replica bias for the tails' diodes, the input pairs in p-wells of their own and
+  longer p cascodes) gives −1.36 to +0.69 percent, and waits for the core to be redrawn with a deep
+  n-well under the pairs (design failure notes).
+* startup_mismatch. With every leaf drawn, mismatch samples start in up to 144.9 µs at fast_hot, where
+  one is still settling at 160 µs, and in 100 µs at slow_cold, against 80 µs. The corners start
+  within 44.4 µs. The cause is not traced.
+* q_servo_settle_drawn. The drawn q_servo settles a 48 mV offset step in 98 to 107 µs against 80 µs.
+  Its crossover follows its bias, so a bias-independent sense gm is the next attempt.
 
 These points are open but gate nothing:
 
+* The vmid shield beside the capacitor array's top-plate traces waits for the core's redraw, so z and
+  x still share 32 fF.
+* Magic counts each MIM unit's plate-to-plate capacitance a second time (84 aF/µm² of metal 4 over
+  metal 3 under the capm plate, 4.4 percent of a unit), and the arrays were centred on that
+  extraction. The silicon can be expected to run about 2 percent fast at every code, which the trim
+  absorbs.
+* At ff with high R and C, −20 °C and 1.98 V the start-up takes 81.4 µs (make crossings), a crossing
+  that the sign-off corners do not reach.
 * The I over Q ratio misses its stretch limit of ±0.5 dB at tt and fast_hot.
 * The Q amplitude at the held code over temperature and supply has no settled figure, because the trim
   testbench stops at 60 µs.
-* The phase noise is an estimate, and its 1/f³ region is not computed.
-* Recovery after a code step is 5.0, 6.3 and 11.0 µs at tt, slow_cold and fast_hot (code_step
-  testbench), against 4.0, 4.9 and 5.8 µs in the run before the integrator reset, the shorter pre-gain
-  loads and the wider bias cascodes went in. Which of them slows it is not traced. The limit is 80 µs.
+* The model's tuning sweep, long spectrum and process sweep, the spectrum plot and the phase-noise
+  estimate were made before the leaves were drawn and have not been rerun. The phase noise is an
+  estimate, and its 1/f³ region is not computed.
+* Recovery after a code step is 5.9, 18.7 and 31.0 µs at tt, slow_cold and fast_hot, against 5.0, 6.3
+  and 11.0 µs before the leaves were drawn. The limit is 80 µs.
+* CI takes about 35 minutes on 8 cores with every block drawn, above its aim of 30.

@@ -724,3 +724,20 @@ loop's release and integral rates follow that bias.
 
 Fix: open. It is listed here and in the datasheet's open items. The crossing is not a sign-off corner,
 and the slow-ramp start-up at the same crossing settles in 55.5 us after the end of a 200 us ramp.
+
+Start-up past 80 us under mismatch with every leaf drawn
+--------------------------------------------------------
+
+With every leaf drawn and extracted, the whole run (CI on a clean clone) gives start-up times of up to
+144.9 us for fast_hot sample 7 and 100.0 us for slow_cold sample 3, against at most 57.4 us when only
+the core was drawn. fast_hot sample 7 is still settling at 160 us: its Q envelope falls from 620 mVpp to
+71 mVpp at 115 us and then grows back to 107 mVpp, so osc.running reads 0. A run of the same commit's
+predecessor under a loaded machine gave fast_hot samples 6 and 7 at 145.9 us. The corners without
+mismatch start within 44.4 us, and the locked start-up and function rows are judged there only.
+
+Cause: not traced. The leaves' parasitics slow the amplitude loop's settling under mismatch. Two
+candidates are agc_amp's drawn summing node, which lowered the op-amp loop's phase margin from 88 to 80
+degrees, and q_servo's drawn integrator, which settles 5 to 10 percent slower than its schematic.
+
+Fix: open. The row startup_mismatch holds the start-up of every mismatch sample to the specification's
+80 us, and it stands in signoff/pending with its figure.

@@ -67,10 +67,10 @@ it also moves the I/Q ratio, so out_q must see no more than the 0.1 pF that ever
 ## Results
 
 The table below is written by doc/make_tables.py from one whole run of `signoff run
-signoff/pohquadtone.toml` and one of `signoff run signoff/qosc_core.toml` (`make datasheet`). In the
-Netlist column, "extracted core" means qosc_core simulated from its C-only extraction (Magic) with the
-other blocks as schematics and estimated wire loads between blocks, "schematic" a bench without
-qosc_core, and "model" the Python model of the core and the amplitude loop. The osc bench searches each corner's code
+signoff/pohquadtone.toml` and one of `signoff run signoff/qosc_core.toml` (`make datasheet`), those of
+CI on a clean clone. In the Netlist column, "extracted" means every block simulated from its C-only
+Magic extraction with parallel fingers merged, with estimated wire loads between blocks until the top is
+drawn, and "model" the Python model of the core and the amplitude loop. The osc bench searches each corner's code
 at 27 °C and 1.8 V, then runs 160 µs from a 1 µs supply ramp at the corner's supply and temperature;
 figures are taken on the last 20 settled cycles. Corners: tt (1.8 V, 27 °C), slow_cold (ss, high R and
 C, 1.62 V, −20 °C) and fast_hot (ff, low R and C, 1.98 V, 85 °C). Min and Max cover the corners and,
@@ -80,57 +80,59 @@ doc/datasheet.rst gives the curves and how to use the IP.
 <!-- characteristics begin: written by doc/make_tables.py -->
 | Parameter | Min | Typ | Max | Unit | Limit | Over | Run | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Oscillating and amplitude-locked (1 when running) | 1 | 1 | 1 |  | ≥ 1 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| Code chosen at 27 °C and 1.8 V | 0 | 3 | 7 |  |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| Frequency at the corner's supply and temperature | 0.973 | 0.988 | 1.019 | MHz |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| Frequency at the held code, −20 to 85 °C, 1.62 to 1.98 V | 0.954 | — | 1.045 | MHz | 0.92 to 1.08 | tt, slow_cold, fast_hot at 4 supply and temperature points | trim (pohquadtone) | extracted core |
-| Frequency before trim, code 3 at 27 °C and 1.8 V | 0.782 | 0.987 | 1.298 | MHz |  | tt, slow_cold, fast_hot at 4 supply and temperature points | trim (pohquadtone) | extracted core |
-| Lag of Q behind I | 88.60 | 88.87 | 88.87 | ° | 87 to 93 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| Lag of x behind w, drawn core alone | 88.90 | 89.02 | 89.02 | ° | 87 to 93 | tt, slow_cold, fast_hot | core (qosc_core) | extracted core |
-| THD of I | 0.087 | 0.106 | 0.485 | % | ≤ 1; stretch ≤ 0.3 at tt | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| THD of Q | 0.039 | 0.101 | 0.478 | % | ≤ 1; stretch ≤ 0.3 at tt | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| Q amplitude | 95.1 | 99.2 | 104.3 | mVpp | 80 to 120 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| I amplitude | 86.1 | 93.2 | 104.1 | mVpp |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| I over Q | −1.01 | −0.53 | 0.10 | dB | stretch −0.5 to 0.5 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| Mean of out_q less vmid | −2.9 | −0.3 | 4.4 | mV |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| Mean of out_i less vmid | −29.7 | 0.4 | 11.8 | mV |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| Start-up from the supply ramp | 15.2 | 43.0 | 57.4 | µs | ≤ 80 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| Start-up with the integrator charged to the supply | 30.9 | 43.0 | 43.0 | µs | ≤ 80 | tt, slow_cold, fast_hot | preset (pohquadtone) | extracted core |
-| Supply current | 167.4 | 268.2 | 487.4 | µA | ≤ 300 at tt | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted core |
-| Envelope overshoot after a +5 mV step of vref_amp | 10.0 | 10.0 | 22.7 | % | ≤ 25 | tt, slow_cold, fast_hot | vref_step (pohquadtone) | extracted core |
-| Recovery after fsel steps from 3 to 4 | 5.0 | 5.0 | 11.0 | µs | ≤ 80 | tt, slow_cold, fast_hot | code_step (pohquadtone) | extracted core |
-| agc_amp phase margin | 88.3 | 88.3 | 88.5 | ° | ≥ 60 | tt, slow_cold, fast_hot | opamp_loop (pohquadtone) | schematic |
-| Bias start-up after the supply ramp | 1.20 | 1.23 | 1.35 | µs | ≤ 10 | tt, slow_cold, fast_hot | bias_start (pohquadtone) | schematic |
-| Bias reference current | 7.03 | 10.19 | 16.70 | µA | ≥ 2 | tt, slow_cold, fast_hot | bias_start (pohquadtone) | schematic |
-| Held-code drift about the 27 °C, 1.8 V search run | −3.27 | — | 2.03 | % | −1.5 to 1.5 at tt | tt, slow_cold, fast_hot at 4 supply and temperature points | trim (pohquadtone) | extracted core |
-| Q amplitude at ss, low R and C, 85 °C, 1.62 V | 90.6 | — | 90.6 | mVpp | 80 to 120 at tt | the crossing, built from the tt header | crossing (pohquadtone) | extracted core |
-| Smallest VDS − VDSAT outside the drawn core | 71.9 | — | 71.9 | mV | ≥ 50 at slow_cold | slow_cold | headroom (pohquadtone) | extracted core |
-| Model frequency less transistor frequency | 0.12 | 0.19 | 0.19 | % | −3 to 3 | tt, slow_cold, fast_hot | model (pohquadtone) | model |
-| Model lag of Q behind I | 89.14 | 89.40 | 89.51 | ° |  | tt, slow_cold, fast_hot | model (pohquadtone) | model |
-| Model frequency | 0.990 | 0.990 | 1.015 | MHz |  | tt, slow_cold, fast_hot | model (pohquadtone) | model |
-| Model THD of I | 0.101 | 0.169 | 0.236 | % |  | tt, slow_cold, fast_hot | model (pohquadtone) | model |
-| Model THD of Q | 0.054 | 0.082 | 0.132 | % |  | tt, slow_cold, fast_hot | model (pohquadtone) | model |
-| Model Q amplitude | 99.7 | 99.7 | 101.5 | mVpp |  | tt, slow_cold, fast_hot | model (pohquadtone) | model |
+| Oscillating and amplitude-locked (1 when running) | 0 | 1 | 1 |  | ≥ 1 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted |
+| Code chosen at 27 °C and 1.8 V | 0 | 3 | 7 |  |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted |
+| Frequency at the corner's supply and temperature | 0.924 | 0.983 | 1.059 | MHz |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted |
+| Frequency at the held code, −20 to 85 °C, 1.62 to 1.98 V | 0.949 | — | 1.032 | MHz | 0.92 to 1.08 | tt, slow_cold, fast_hot at 4 supply and temperature points | trim (pohquadtone) | extracted |
+| Frequency before trim, code 3 at 27 °C and 1.8 V | 0.771 | 0.981 | 1.299 | MHz |  | tt, slow_cold, fast_hot at 4 supply and temperature points | trim (pohquadtone) | extracted |
+| Lag of Q behind I | 88.31 | 88.68 | 88.77 | ° | 87 to 93 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted |
+| Lag of x behind w, drawn core alone | 88.90 | 89.02 | 89.02 | ° | 87 to 93 | tt, slow_cold, fast_hot | core (qosc_core) | extracted |
+| THD of I | 0.070 | 0.097 | 0.855 | % | ≤ 1; stretch ≤ 0.3 at tt | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted |
+| THD of Q | 0.016 | 0.100 | 0.609 | % | ≤ 1; stretch ≤ 0.3 at tt | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted |
+| Q amplitude | 92.8 | 100.0 | 109.9 | mVpp | 80 to 120 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted |
+| I amplitude | 83.7 | 94.2 | 108.5 | mVpp |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted |
+| I over Q | −1.16 | −0.51 | 0.43 | dB | stretch −0.5 to 0.5 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted |
+| Mean of out_q less vmid | −3.1 | −0.5 | 4.0 | mV |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted |
+| Mean of out_i less vmid | −14.5 | 0.1 | 52.2 | mV |  | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted |
+| Start-up from the supply ramp | 12.3 | 44.4 | 144.9 | µs | ≤ 80 | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted |
+| Start-up with the integrator charged to the supply | 31.9 | 44.4 | 44.4 | µs | ≤ 80 | tt, slow_cold, fast_hot | preset (pohquadtone) | extracted |
+| Supply current | 150.5 | 267.1 | 527.5 | µA | ≤ 300 at tt | tt, slow_cold, fast_hot and 24 samples | osc (pohquadtone) | extracted |
+| Envelope overshoot after a +5 mV step of vref_amp | 9.7 | 9.7 | 23.6 | % | ≤ 25 | tt, slow_cold, fast_hot | vref_step (pohquadtone) | extracted |
+| Recovery after fsel steps from 3 to 4 | 5.9 | 5.9 | 31.0 | µs | ≤ 80 | tt, slow_cold, fast_hot | code_step (pohquadtone) | extracted |
+| agc_amp phase margin | 79.9 | 80.8 | 81.9 | ° | ≥ 60 | tt, slow_cold, fast_hot | opamp_loop (pohquadtone) | extracted |
+| Bias start-up after the supply ramp | 1.04 | — | 1.96 | µs | ≤ 10 | tt, slow_cold, fast_hot at 4 supply and temperature points | bias_start (pohquadtone) | extracted |
+| Bias reference current | 6.80 | — | 17.01 | µA | ≥ 2 | tt, slow_cold, fast_hot at 4 supply and temperature points | bias_start (pohquadtone) | extracted |
+| Held-code drift about the 27 °C, 1.8 V search run | −3.32 | — | 2.20 | % | −1.5 to 1.5 at tt | tt, slow_cold, fast_hot at 4 supply and temperature points | trim (pohquadtone) | extracted |
+| Q amplitude at ss, low R and C, 85 °C, 1.62 V | 90.5 | — | 90.5 | mVpp | 80 to 120 at tt | the crossing, built from the tt header | crossing (pohquadtone) | extracted |
+| Smallest VDS − VDSAT outside the drawn core | 70.0 | — | 70.0 | mV | ≥ 50 at slow_cold | slow_cold | headroom (pohquadtone) | extracted |
+| Model frequency less transistor frequency | 0.12 | 0.21 | 0.21 | % | −3 to 3 | tt, slow_cold, fast_hot | model (pohquadtone) | model |
+| Model lag of Q behind I | 88.92 | 89.23 | 89.37 | ° |  | tt, slow_cold, fast_hot | model (pohquadtone) | model |
+| Model frequency | 0.978 | 0.985 | 1.015 | MHz |  | tt, slow_cold, fast_hot | model (pohquadtone) | model |
+| Model THD of I | 0.092 | 0.165 | 0.247 | % |  | tt, slow_cold, fast_hot | model (pohquadtone) | model |
+| Model THD of Q | 0.053 | 0.082 | 0.142 | % |  | tt, slow_cold, fast_hot | model (pohquadtone) | model |
+| Model Q amplitude | 100.6 | 100.6 | 101.3 | mVpp |  | tt, slow_cold, fast_hot | model (pohquadtone) | model |
 <!-- characteristics end -->
 
-The drawn core passes its own sign-off, `signoff run signoff/qosc_core.toml`: zero DRC errors in
-KLayout's deck and in Magic's full rules, an LVS match and 83,606 µm². Its planted fault (one input
+Every block is drawn: qosc_core passes its own sign-off (`signoff run signoff/qosc_core.toml`, SIGNOFF
+PASS, 83,606 µm²), and the five leaves pass DRC in KLayout's deck and Magic's full rules and LVS in
+`signoff run signoff/loop_bias.toml` (116,032 µm² together). The core's planted layout fault (one input
 unit of gmA wired to the wrong side) is caught by LVS.
 
-The whole-circuit run ends SIGNOFF OPEN: every row is met except held_drift, the project's own row for
-the frequency plan's drift budget of 1.5 percent at the held code, which stands in signoff/pending with
-its figure. The specification's freq row, which that drift serves, is met at every corner. Both planted
-circuit faults are caught: a shorted unit in bit 1 of the capacitor arrays fails model_freq, and
-bias_cgm's start-up device gated from okb fails bias_current. The I over Q ratio misses its stretch row
-at tt and fast_hot, which gates nothing. signoff labels every row of this configuration "on the
-schematic", although qosc_core is simulated from its extraction; the Netlist column above is taken
-from the cells each bench simulated.
+The whole-circuit run ends SIGNOFF OPEN, and so does loop_bias. Three rows stand in signoff/pending with
+their figures: held_drift, the frequency plan's 1.5 percent at the held code (−3.24 to +2.09 percent at
+tt, with a fourth attempt at −1.36 to +0.69 percent on the schematic that waits for the core's redraw),
+startup_mismatch (mismatch samples at fast_hot start in up to 144.9 µs against 80 µs, cause not traced),
+and q_servo_settle_drawn (98 to 107 µs against 80 µs). Both planted circuit faults are caught: a shorted
+unit in bit 1 of the capacitor arrays fails model_freq, and bias_cgm's start-up device gated from okb
+fails bias_current. The I over Q ratio misses its stretch row at tt and fast_hot, which gates nothing.
 
 ![I and Q at tt](doc/plots/iq_tt.png)
 
 The plot shows the tt run of the table: the whole record from the supply ramp, and the last five cycles.
 
 ![qosc_core layout](doc/plots/qosc_core_layout.png)
+
+![bias_cgm, peak_det, agc_amp, vtoi and q_servo](doc/plots/leaves_layout.png)
 
 ## Getting started
 
