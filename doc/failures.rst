@@ -741,3 +741,18 @@ degrees, and q_servo's drawn integrator, which settles 5 to 10 percent slower th
 
 Fix: open. The row startup_mismatch holds the start-up of every mismatch sample to the specification's
 80 us, and it stands in signoff/pending with its figure.
+
+Start-up fault caught only at slow_cold on the drawn bias_cgm
+-------------------------------------------------------------
+
+With bias_cgm drawn, the planted fault that gates the start-up device from okb still fails bias_current,
+but only at slow_cold. At tt the faulted reference starts and settles at 22.8 uA (31.5 uA at fast_hot),
+which meets the row's 2 uA floor, while the schematic stays near zero there.
+
+Cause: about 29 fF of wiring between sense and vdd holds sense high during the 1 us ramp, so okb stays
+low for longer and the wrongly gated device kicks ng to about 0.55 V. The reference then starts, and the
+device stays fully on, which doubles the current. Removing sense's capacitance to vdd in the faulted
+extraction keeps the tt reference at zero.
+
+Fix: none. A fault reruns its row at every corner, and slow_cold catches it. The parasitics are not
+tuned to make it show at tt.

@@ -124,7 +124,8 @@ tt, with a fourth attempt at −1.36 to +0.69 percent on the schematic that wait
 startup_mismatch (mismatch samples at fast_hot start in up to 144.9 µs against 80 µs, cause not traced),
 and q_servo_settle_drawn (98 to 107 µs against 80 µs). Both planted circuit faults are caught: a shorted
 unit in bit 1 of the capacitor arrays fails model_freq, and bias_cgm's start-up device gated from okb
-fails bias_current. The I over Q ratio misses its stretch row at tt and fast_hot, which gates nothing.
+fails bias_current. The I over Q ratio misses its stretch row at tt and fast_hot, which gates nothing. CI
+on a clean clone with an empty HOME, all three configurations whole, takes 27.7 minutes on 8 cores.
 
 ![I and Q at tt](doc/plots/iq_tt.png)
 
