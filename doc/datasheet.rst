@@ -378,8 +378,8 @@ The core testbench gives 89.021° on both netlists at tt. A merged device of the
 set instead of m ran 0.4 percent fast at slow_cold, because the kit's corner shifts then follow the
 wide device (design failure notes). A 10 ns maximum step instead of 5 ns moved the frequency by 0.1
 percent and trapezoidal integration by 0.26 percent, so both stay at 5 ns and Gear. With every block drawn, CI
-on a clean clone (``.ci/run``, the three configurations whole with their faults) took 27.7 and 29.5
-minutes on 8 cores in two runs of the same design, just inside its aim of 30.
+on a clean clone (``.ci/run``, the three configurations whole with their faults) took 27.7, 29.5 and
+31.9 minutes on 8 cores in three runs of the same design, about its aim of 30 and once over it.
 
 Three faults are planted in copies of the project and must be caught:
 

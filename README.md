@@ -125,8 +125,8 @@ startup_mismatch (mismatch samples at fast_hot start in up to 144.9 µs against 
 and q_servo_settle_drawn (98 to 107 µs against 80 µs). Both planted circuit faults are caught: a shorted
 unit in bit 1 of the capacitor arrays fails model_freq, and bias_cgm's start-up device gated from okb
 fails bias_current. The I over Q ratio misses its stretch row at tt and fast_hot, which gates nothing. CI
-on a clean clone with an empty HOME, all three configurations whole, took 27.7 and 29.5 minutes on 8
-cores in two runs of the same design.
+on a clean clone with an empty HOME, all three configurations whole, took 27.7, 29.5 and 31.9 minutes
+on 8 cores in three runs of the same design.
 
 ![I and Q at tt](doc/plots/iq_tt.png)
 
