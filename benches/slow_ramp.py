@@ -24,8 +24,10 @@ def main():
 
     # Measure only past the ramp, because vmid follows the supply during it and would move the level
     # at which the cycles are cut. Start-up then counts from the end of the ramp.
-    after = {name: measure.Waveform(wave.time[wave.time >= RAMP_US * 1e-6], wave.value[wave.time >= RAMP_US * 1e-6])
-             for name, wave in waves.items()}
+    after = {}
+    for name, wave in waves.items():
+        keep = wave.time >= RAMP_US * 1e-6
+        after[name] = measure.Waveform(wave.time[keep], wave.value[keep])
     figures = measure.oscillator_figures(after["out_i"], after["out_q"], cycles=20, origin=RAMP_US * 1e-6)
     figures["t_start_after_ramp_us"] = figures.pop("t_start_us", float("nan"))
     bench.print_figures(figures)

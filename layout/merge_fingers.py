@@ -48,7 +48,7 @@ def number(value, line):
 
 
 def merge(lines):
-    """Return the lines with each group of parallel fingers replaced by one multi-finger device."""
+    """Return the lines with each group of parallel fingers replaced by one device with m, and the counts."""
     groups = {}
     order = []
     dummies = 0
