@@ -417,8 +417,8 @@ These points are open but gate nothing:
   metal 3 under the capm plate, 4.4 percent of a unit), and the arrays were centred on that
   extraction. The silicon can be expected to run about 2 percent fast at every code, which the trim
   absorbs.
-* At ff with high R and C, −20 °C and 1.98 V the start-up takes 81.4 µs (make crossings), a crossing
-  that the sign-off corners do not reach.
+* At ff with high R and C and 1.98 V the start-up misses 80 µs, at −20 °C (81.4 µs, make crossings)
+  and at 85 °C, a crossing that the sign-off corners do not reach.
 * The I over Q ratio misses its stretch limit of ±0.5 dB at tt and fast_hot.
 * The Q amplitude at the held code over temperature and supply has no settled figure, because the trim
   testbench stops at 60 µs.

@@ -710,12 +710,13 @@ the 48 mV step. A crossover that holds over the corners needs the sense pair's g
 rather than by ib, which is a change of the block and of the amplitude loop's start-up, so the row
 stays pending with its figure.
 
-Start-up past 80 us at ff with high R and C, cold and at high supply
----------------------------------------------------------------------
+Start-up past 80 us at ff with high R and C and at high supply
+--------------------------------------------------------------
 
 make crossings with every leaf drawn gives a start-up of 81.4 us at ff with high R and C, -20 C and
 1.98 V (code 0), against the 80 us of the start-up row, which is judged at the three corners only. The
-other three crossings start in 33.4 to 58.1 us.
+other three crossings start in 33.4 to 58.1 us. The crossing fails the start-up row at 85 C and 1.98 V
+as well as at -20 C, a point that make crossings does not run and that has no figure of its own.
 
 Cause: the start-up overshoot clips at about 1.18 Vpp at 1.98 V, and the envelope then falls from 160
 to 110 mVpp between 40 and 80 us at the detector's release rate. The constant-gm bias is lowest at this
